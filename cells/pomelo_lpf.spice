@@ -1,0 +1,24 @@
+* Pomelo low-pass filter top level
+.subckt pomelo_lpf vdd vss vinp vinn voutp voutn iref code4 code3 code2 code1 code0 pd
+
+* bias and trim
+xbias vdd vss iref code4 code3 code2 code1 code0 pd nbias ncas pbias pcas pd_n pomelo_bias
+
+* three sections in rising Q
+xsect1 vdd vss vinp vinn mid1p mid1n nbias ncas pbias pcas pd pd_n pomelo_sect1
+xsect2 vdd vss mid1p mid1n mid2p mid2n nbias ncas pbias pcas pd pd_n pomelo_sect2
+xsect3 vdd vss mid2p mid2n voutp voutn nbias ncas pbias pcas pd pd_n pomelo_sect3
+
+* estimated wire load
+* Bias lines run the length of the macro, about 200 um of metal 2 each.
+cwire_nbias nbias vss 20f
+cwire_ncas ncas vss 20f
+cwire_pbias pbias vss 20f
+cwire_pcas pcas vss 20f
+cwire_pd_n pd_n vss 20f
+cwire_pd pd vss 20f
+cwire_mid1p mid1p vss 5f
+cwire_mid1n mid1n vss 5f
+cwire_mid2p mid2p vss 5f
+cwire_mid2n mid2n vss 5f
+.ends pomelo_lpf
