@@ -3,6 +3,10 @@
 * of the largest loop gain met where the loop turns to positive feedback
 * (phase 180 degrees). A loop that never turns leaves no margin, so the
 * figure fails.
+* forget an earlier figure
+unlet ring_margin
+
+* largest gain where the phase crosses 180 degrees
 let ring_real = real(loop_gain)
 let ring_imag = imag(loop_gain)
 let ring_size = abs(loop_gain)

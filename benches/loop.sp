@@ -1,0 +1,89 @@
+* Pomelo loop stability and section 3 Q
+.include cells/pomelo_lpf.spice
+.include benches/include/fixture.inc
+vsignal signal_difference 0 dc 0 ac 1
+vpd pd_drive 0 0
+
+* loop copy of the filter with its own bias and reference
+* The copy shares the code and pd pins with the filter, so it holds the same
+* trimmed code. Each series source is a short and each shunt source is open
+* until its loop is measured.
+vloop_reference loop_reference_supply 0 1.8
+bloop_reference loop_reference_supply loop_iref i = 50u*(temper + 273.15)/300.15
+rloop_reference loop_reference_supply loop_iref 1meg
+cloop_reference loop_reference_supply loop_iref 0.5p
+xloop_bias vdd 0 loop_iref code4 code3 code2 code1 code0 pd loop_nbias loop_ncas loop_pbias loop_pcas loop_pd_n pomelo_bias
+rloop_inp input_common loop_inp 100
+rloop_inn input_common loop_inn 100
+
+* section 1 with x of half a to the cross gate of half b broken
+xs1a vdd 0 loop_inp s1_xa s1_xb s1_outn loop_nbias loop_ncas loop_pbias loop_pcas pd loop_pd_n pomelo_sect1_half
+xs1b vdd 0 loop_inn s1_xb s1_cross_b s1_outp loop_nbias loop_ncas loop_pbias loop_pcas pd loop_pd_n pomelo_sect1_half
+vloop_s1 s1_cross_b s1_xa dc 0 ac 0
+iloop_s1 0 s1_cross_b dc 0 ac 0
+
+* section 2 broken the same way
+xs2a vdd 0 s1_outp s2_xa s2_xb s2_outn loop_nbias loop_ncas loop_pbias loop_pcas pd loop_pd_n pomelo_sect2_half
+xs2b vdd 0 s1_outn s2_xb s2_cross_b s2_outp loop_nbias loop_ncas loop_pbias loop_pcas pd loop_pd_n pomelo_sect2_half
+vloop_s2 s2_cross_b s2_xa dc 0 ac 0
+iloop_s2 0 s2_cross_b dc 0 ac 0
+
+* section 3 with d of half a to the gate of its M2 broken
+xs3a vdd 0 s2_outp s3_outp s3_da s3_gate_a loop_nbias loop_ncas loop_pbias loop_pcas pd loop_pd_n pomelo_sect3_half
+xs3b vdd 0 s2_outn s3_outn s3_db s3_db loop_nbias loop_ncas loop_pbias loop_pcas pd loop_pd_n pomelo_sect3_half
+vloop_s3 s3_gate_a s3_da dc 0 ac 0
+iloop_s3 0 s3_gate_a dc 0 ac 0
+cloop_loadp s3_outp 0 250f
+cloop_loadn s3_outn 0 250f
+
+.control
+set num_threads=1
+.include benches/include/trim_search.inc
+
+* fit section 3 inside the filter at 240 MHz
+ac lin 3 1meg 240meg
+let section_response = (v(voutp) - v(voutn))/(v(xdut.mid2p) - v(xdut.mid2n))
+set section_zero = 1
+.include benches/include/section_fit.inc
+let q3 = section_q
+echo "f3_mhz = $&section_f0_mhz"
+alter vsignal acmag = 0
+
+* inner loop of section 3
+set loop_vsource = vloop_s3
+set loop_isource = iloop_s3
+set loop_driver = s3_da
+set loop_receiver = s3_gate_a
+.include benches/include/loop_gain.inc
+.include benches/include/phase_margin.inc
+let pm_deg = margin_deg
+echo "crossover_mhz = $&margin_crossover_mhz"
+
+* ring of section 1
+set loop_vsource = vloop_s1
+set loop_isource = iloop_s1
+set loop_driver = s1_xa
+set loop_receiver = s1_cross_b
+.include benches/include/loop_gain.inc
+.include benches/include/ring_margin.inc
+let smaller_first = ring_margin
+echo "ring1_db = $&ring_margin"
+
+* ring of section 2
+set loop_vsource = vloop_s2
+set loop_isource = iloop_s2
+set loop_driver = s2_xa
+set loop_receiver = s2_cross_b
+.include benches/include/loop_gain.inc
+.include benches/include/ring_margin.inc
+let smaller_second = ring_margin
+echo "ring2_db = $&ring_margin"
+
+* report the smaller ring margin
+.include benches/include/keep_smaller.inc
+let pf_margin_db = smaller
+echo "pm_deg = $&pm_deg"
+echo "pf_margin_db = $&pf_margin_db"
+echo "q3 = $&q3"
+.endc
+.end

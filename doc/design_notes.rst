@@ -1,0 +1,111 @@
+Pomelo design notes
+===================
+
+These notes keep the first runs of the design and each design failure met,
+with its cause and fix. Every figure names the deck that made it. The decks
+under ``benches/design`` are block benches run by hand with ngspice from that
+folder; they are not part of CI.
+
+First runs
+----------
+
+Follower gm against temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deck ``benches/design/gm_temperature.sp`` (tt, PTAT current, devices and
+currents of the first-cut sections). Each gm is normalised to its value at
+27 C.
+
+=============================== ======= ====== ======
+device                          -40 C   27 C   85 C
+=============================== ======= ====== ======
+section 1 follower, 160/0.15    0.884   1.000  1.066
+section 2 follower, 10/0.15     1.049   1.000  0.985
+section 1 feedback pfet, 400/0.18 0.989 1.000  1.010
+section 1 m = gm_p/gm_n         0.904   0.809  0.765
+=============================== ======= ====== ======
+
+The wide, weak-inversion follower of section 1 loses gm at -40 C, while the
+dense follower of section 2 gains it, so one PTAT current cannot hold both.
+Section 1's m drifts by +11.8 % and -5.3 % about 27 C. Section 1's Q is
+insensitive to m, but section 2's is not, so each bias line needs its own
+temperature slope ahead of its DAC bank.
+
+Section 1 HD3 against follower Vgs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deck ``benches/design/sect1_hd3.sp`` (ss, 1.71 V, -40 C, PTAT bias stand-in,
+400 mVpp differential at 80 MHz through 100 ohm, section 1 loaded by section 2).
+The follower width is swept in fingers of 10/0.15. The HD3 is taken at
+section 1's output, where it equals its share at the filter output.
+
+======= ========== ============== ==========
+fingers Vgs (V)    min of x (V)   HD3 (dBc)
+======= ========== ============== ==========
+4       0.755      0.099          -40.5
+8       0.722      0.125          -37.7
+16      0.692      0.151          -36.0
+32      0.665      0.175          -34.8
+64      0.639      0.199          -33.9
+======= ========== ============== ==========
+
+The same deck at tt, 1.8 V and 27 C gives -42.3, -40.0, -38.4, -37.3 and
+-36.4 dBc. A denser follower is more linear but pulls node x towards the
+sink's saturation limit. At the first-cut width (16 fingers) section 1 alone
+misses its -47 dBc share by 11 dB at the slow corner, so the HD3 row at the
+slow corner is expected to stay out of reach with this follower. A follower
+at lower gm/I needs a cascoded sink of low saturation voltage under it.
+
+Bandwidth exponent
+~~~~~~~~~~~~~~~~~~
+
+Not run yet. The sweep of iref from 30 to 70 uA needs the bias block, which
+is not built. K0 = 25 was taken from the plan's value of a = 0.51.
+
+Folded sections at typical
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Decks ``benches/design/sect1_ac.sp``, ``sect2_ac.sp``, ``sect1_loop.sp`` and
+``sect2_loop.sp`` (tt, 1.8 V, 27 C, ideal bias stand-in of 25 uA a unit).
+
+======== ========= ====== ===== ===== ============== =========
+section  f0 (MHz)  Q      m     n     ring margin    I (mA)
+======== ========= ====== ===== ===== ============== =========
+1        100.55    0.675  0.84  0.50  21.7 dB        1.19
+2        194.63    1.808  2.17  1.45  6.4 dB         1.49
+======== ========= ====== ===== ===== ============== =========
+
+The ring margins were read with ``benches/include/ring_margin.inc`` on the loop
+gain of these decks. Section 2's IBP source keeps only 0.145 V of Vds above
+Vdsat at typical.
+
+Design failures
+---------------
+
+Section 3 Q far below 6.51
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deck ``benches/design/sect3_ac.sp`` (tt). The first cut reads f0 224 MHz and
+Q 2.97 against 256.5 MHz and 6.51. Cause: the conductance at the output o
+(gds of M2 and of the sink M7) adds to gm1 in the damping term, which Eq. 7
+leaves out, and M1 at 0.17 V of Vds is not saturated, so gm2/gd is 48 instead
+of 500. Planned fix: widen M2 so that d rises to about 0.85 V, which saturates
+M1, lengthen M1, and retune C1 and C2 for the damping of gm1 + go. Not yet
+rerun.
+
+Stale ring margin
+~~~~~~~~~~~~~~~~~
+
+A ring-margin include that finds no 180 degree crossing left the figure of an
+earlier loop in place, so the loop bench would have reported section 1's
+margin for section 2. Fix: the include now forgets the earlier figure first,
+and the test case of a loop that never turns starts from a stale figure.
+
+Section 3 fit with its zero at Q f0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the output conductance, section 3's zero sits near w0 Q (1 + go/gm1),
+not at Q f0, so the one-frequency fit of ``section_fit.inc`` reads Q low (by
+about 13 % at 0.8 f0 for go/gm1 = 0.36, an estimate not yet checked by a run).
+A fit that does not assume the zero is still to be written before the q3 row
+can be trusted.
