@@ -109,3 +109,19 @@ not at Q f0, so the one-frequency fit of ``section_fit.inc`` reads Q low (by
 about 13 % at 0.8 f0 for go/gm1 = 0.36, an estimate not yet checked by a run).
 A fit that does not assume the zero is still to be written before the q3 row
 can be trusted.
+
+Whole filter, first trim at typical
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run ``signoff sim signoff/pomelo.toml trim --corner tt`` with the first cuts
+of all four cells. The search ends on code 31 with a warning and reads
+257.0 MHz at tt, 1.8 V and 27 C, inside the function_typical row. The gain at
+10 MHz is -8.0 dB and the response from 1 to 200 MHz spans 3.1 dB. With the
+code held, the bandwidth runs from 152.8 MHz (-40 C, 1.89 V) to 327.5 MHz
+(85 C, 1.89 V). Cause: section 3 runs at Q 2.97 and 224 MHz, so the other
+sections are pushed to the top of the DAC range to reach 264 MHz. The fix is
+section 3's retune above. The bias block's first cut (block decks
+``benches/design/bias_dc.sp`` and ``bias_wake.sp``) gives 25.0 uA a unit on
+both lines at code 14, 16.1 uA at code 0 and 35.7 uA at code 31, and
+draws 0.375 mA against its 0.3 mA budget. Its pcas line settles in 150 ns,
+above the 90 ns allocation.
