@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/pomelo.toml
 
-.PHONY: all filter cases signoff check clean
+.PHONY: all filter generated cases signoff check clean
 
 all: check
 
@@ -11,6 +11,10 @@ all: check
 filter:
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
+
+# Check generated cells against their generators
+generated:
+	python3 cells/generate_bias.py | diff - cells/pomelo_bias.spice
 
 # Test the measurement code on known signals
 cases:
@@ -20,7 +24,7 @@ cases:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-check: cases signoff
+check: generated cases signoff
 
 clean:
 	rm -rf build spec

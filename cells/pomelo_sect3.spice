@@ -7,7 +7,7 @@ xfollower d in o o sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.5
 
 * drain current source
 xswitchd railsource pd vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 10 um a unit
-xsource middle pbias railsource vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 3 units, I1 75 uA
+xsource middle pbias railsource vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 3 units, I1 63 uA read at tt against 75 uA set
 xcascode d pcas middle vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ lifts the source resistance well above 1/gd
 
 * feedback device
@@ -22,8 +22,8 @@ xclampd d pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xclampo o pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on o
 
 * filter capacitors
-xc1 d vss sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 $ C1
-xc2 o vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ C2
+xc1 d vss sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 $ C1 near 0.12 pF, not yet tuned for 256.5 MHz
+xc2 o vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ C2 near 2.0 pF, not yet tuned for Q 6.51
 
 * estimated wire load
 cwired d vss 3f
