@@ -45,7 +45,7 @@ ac lin 3 1meg 240meg
 let section_response = (v(voutp) - v(voutn))/(v(xdut.mid2p) - v(xdut.mid2n))
 set section_zero = 1
 .include benches/include/section_fit.inc
-let q3 = section_q
+set q3_value = $&section_q
 echo "f3_mhz = $&section_f0_mhz"
 alter vsignal acmag = 0
 
@@ -56,7 +56,7 @@ set loop_driver = s3_da
 set loop_receiver = s3_gate_a
 .include benches/include/loop_gain.inc
 .include benches/include/phase_margin.inc
-let pm_deg = margin_deg
+set pm_value = $&margin_deg
 echo "crossover_mhz = $&margin_crossover_mhz"
 
 * ring of section 1
@@ -66,8 +66,8 @@ set loop_driver = s1_xa
 set loop_receiver = s1_cross_b
 .include benches/include/loop_gain.inc
 .include benches/include/ring_margin.inc
-let smaller_first = ring_margin
-echo "ring1_db = $&ring_margin"
+set ring1_value = $&ring_margin
+echo "ring1_db = $ring1_value"
 
 * ring of section 2
 set loop_vsource = vloop_s2
@@ -76,14 +76,17 @@ set loop_driver = s2_xa
 set loop_receiver = s2_cross_b
 .include benches/include/loop_gain.inc
 .include benches/include/ring_margin.inc
-let smaller_second = ring_margin
-echo "ring2_db = $&ring_margin"
+set ring2_value = $&ring_margin
+echo "ring2_db = $ring2_value"
 
 * report the smaller ring margin
+* Each ac run opens a new plot and hides the vectors of the last one, so the
+* figures are carried in variables.
+let smaller_first = $ring1_value
+let smaller_second = $ring2_value
 .include benches/include/keep_smaller.inc
-let pf_margin_db = smaller
-echo "pm_deg = $&pm_deg"
-echo "pf_margin_db = $&pf_margin_db"
-echo "q3 = $&q3"
+echo "pm_deg = $pm_value"
+echo "pf_margin_db = $&smaller"
+echo "q3 = $q3_value"
 .endc
 .end

@@ -125,3 +125,36 @@ section 3's retune above. The bias block's first cut (block decks
 both lines at code 14, 16.1 uA at code 0 and 35.7 uA at code 31, and
 draws 0.375 mA against its 0.3 mA budget. Its pcas line settles in 150 ns,
 above the 90 ns allocation.
+
+Loop and HD3 at typical
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs ``signoff sim signoff/pomelo.toml loop --corner tt`` and
+``signoff sim signoff/pomelo.toml hd3 --corner tt``, both at the railed code
+31.
+
+============================== ==================
+figure                         value
+============================== ==================
+section 3 Q in the filter      1.52 at 187 MHz
+section 3 inner phase margin   33.2 degrees at 227 MHz
+ring margin, section 1         19.9 dB
+ring margin, section 2         1.69 dB
+HD3, 400 mVpp at 80 MHz        -30.1 dBc
+section 1 sink, smallest Vds   0.211 V
+section 3 M1, smallest Vds     0.089 V
+section 3 M7, smallest Vds     0.334 V
+============================== ==================
+
+Section 3 falls further inside the filter than on its block deck because the
+code 31 current raises the conductance at o. Section 2's ring margin falls
+from 6.4 dB on its block deck to 1.69 dB at code 31, below the 3 dB row. The
+third harmonic is dominated by section 3's M1, which leaves saturation at
+the signal peak.
+
+Loop figures lost between plots
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of the loop bench printed no figure. Cause: each ac run opens a
+new plot, and vectors made with ``let`` in an earlier plot are hidden from
+the next one. Fix: the loop bench carries each figure in a variable.
