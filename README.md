@@ -1,0 +1,68 @@
+# Pomelo
+
+Pomelo is a 264 MHz sixth-order differential low-pass filter for the
+baseband of an MB-OFDM UWB receiver, ahead of the ADC, on SKY130 1.8 V
+devices. Three source-follower biquads run in rising Q. Sections 1 and 2 are
+folded composite source followers and section 3 is a high-Q super source
+follower. One bias block mirrors a 50 uA PTAT reference through a 5-bit
+current DAC, so a single code trims the bandwidth once at test. The filter is
+a first cut on transistors. It trims at typical, and most rows are still open.
+
+```
+              iref   code[4:0]   pd
+                |        |        |
+           +----+--------+--------+----+
+           |          pomelo_bias       |
+           +---+------------+-------+---+
+               | nbias, ncas, pbias, pcas, pd_n
+ vinp  +-------------+   +-------------+   +-------------+  voutp
+ ------| pomelo_sect1|---| pomelo_sect2|---| pomelo_sect3|-------
+ vinn  | 100.5 MHz   |   | 194.8 MHz   |   | 256.5 MHz   |  voutn
+       | Q 0.68      |   | Q 1.81      |   | Q 6.51      |
+       +-------------+   +-------------+   +-------------+
+```
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| vinp, vinn | input | differential input at 0.9 V common mode |
+| voutp, voutn | output | differential output, 250 fF load each |
+| iref | input | 50 uA PTAT reference current at 27 C, sunk into the pin |
+| code4 to code0 | input | 5-bit bias code, code4 the most significant |
+| pd | input | power-down when high |
+
+## Results
+
+Every figure below is from the schematic at typical (tt, 1.8 V, 27 C). The
+trim search ends on code 31, so these are first-cut figures. Rows that are
+not met are listed in `signoff/pending` with their reasons.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| -3 dB bandwidth after trim | 257.0 MHz | 256.08 to 271.92 MHz | `signoff sim signoff/pomelo.toml trim --corner tt` |
+| ripple, 1 to 200 MHz | 3.1 dB | 1.5 dB | same run |
+| section 3 Q in the filter | 1.52 | 5.86 to 7.16 | `signoff sim signoff/pomelo.toml loop --corner tt` |
+| section 3 inner phase margin | 33.2 degrees | 4 degrees | same run |
+| folded ring margin, smaller | 1.69 dB | 3 dB | same run |
+| HD3, 400 mVpp at 80 MHz | -30.1 dBc | -40 dBc | `signoff sim signoff/pomelo.toml hd3 --corner tt` |
+
+The tone, wake, supply, noise and ac benches have not been run yet on the
+whole filter.
+
+## Use
+
+You need ngspice, the sky130A kit under `$PDK_ROOT` and the `signoff` command,
+which runs the sign-off. To run the trimmed filter at typical and print its
+code and figures, type:
+
+    make filter
+
+To pass the tests (the generated cell check, the measurement test cases and
+the whole sign-off), type:
+
+    make check
+
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off.
+`SIGNOFF OPEN` means that every failing row stands in `signoff/pending`.
