@@ -158,3 +158,44 @@ Loop figures lost between plots
 The first run of the loop bench printed no figure. Cause: each ac run opens a
 new plot, and vectors made with ``let`` in an earlier plot are hidden from
 the next one. Fix: the loop bench carries each figure in a variable.
+
+Phase margin read past a full turn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first whole sign-off run (``signoff run`` on a clean clone at commit
+ff986c0) the loop bench printed a section 3 phase margin of 353.5 degrees at
+ff. The loop phase at the crossing was -186.5 degrees. The phase-margin
+include wrapped that phase at the crossing into -180 to 180 degrees, which
+turned a margin near -6.5 degrees into a pass. Fix: the include now unwraps
+against the first point of the sweep, so the continuous phase keeps its sign.
+The test case of a three-pole loop with a known margin of -16.05 degrees now
+guards it.
+
+First sign-off run
+~~~~~~~~~~~~~~~~~~
+
+The same run, at ss (1.71 V, -40 C), tt and ff (1.89 V, 85 C). The
+bandwidth row is taken at each process corner over -40 and 85 C and 1.71 and
+1.89 V with the code held.
+
+============================ ========== ========== ==========
+figure                       ss         tt         ff
+============================ ========== ========== ==========
+trim code                    31         31         12
+bandwidth, held code (MHz)   181.7-298.9 152.8-327.5 96.7-271.3
+528 MHz tone rejection       45.7 dB    54.5 dB    27.8 dB
+attenuation at 528 MHz       47.1 dB    53.4 dB    52.9 dB
+ripple, 1 to 200 MHz         24.8 dB    3.1 dB     3.1 dB
+HD3 at 80 MHz                -41.5 dBc  -30.1 dBc  -6.8 dBc
+wake                         498.0 ns   86.0 ns    498.5 ns
+section 3 Q                  -2.53      1.52       38.9
+section 2 ring margin        -0.60 dB   1.69 dB    7.90 dB
+supply current               not run    5.65 mA    not run
+power-down current           not run    not run    1.43 uA
+noise, 1 to 264 MHz          not run    699.8 uV   not run
+============================ ========== ========== ==========
+
+Section 2 passes its oscillation bound at ss and section 3's inner loop has a
+negative margin at ff, so the figures at those corners come from a filter
+with an unstable section. The typical noise figure meets its stretch limit
+only at the railed code.

@@ -35,21 +35,27 @@ a first cut on transistors. It trims at typical, and most rows are still open.
 
 ## Results
 
-Every figure below is from the schematic at typical (tt, 1.8 V, 27 C). The
+Every figure below is from the schematic at typical (tt, 1.8 V, 27 C), from
+`signoff run signoff/pomelo.toml` on a clean clone at commit ff986c0. The
 trim search ends on code 31, so these are first-cut figures. Rows that are
-not met are listed in `signoff/pending` with their reasons.
+not met are listed in `signoff/pending` with their figures at every corner.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| -3 dB bandwidth after trim | 257.0 MHz | 256.08 to 271.92 MHz | `signoff sim signoff/pomelo.toml trim --corner tt` |
-| ripple, 1 to 200 MHz | 3.1 dB | 1.5 dB | same run |
-| section 3 Q in the filter | 1.52 | 5.86 to 7.16 | `signoff sim signoff/pomelo.toml loop --corner tt` |
-| section 3 inner phase margin | 33.2 degrees | 4 degrees | same run |
-| folded ring margin, smaller | 1.69 dB | 3 dB | same run |
-| HD3, 400 mVpp at 80 MHz | -30.1 dBc | -40 dBc | `signoff sim signoff/pomelo.toml hd3 --corner tt` |
+| figure | value at tt | limit |
+|---|---|---|
+| -3 dB bandwidth after trim | 257.0 MHz | 256.08 to 271.92 MHz |
+| 528 MHz tone rejection | 54.5 dB | 30 dB |
+| attenuation at 528 MHz | 53.4 dB | 30 dB |
+| ripple, 1 to 200 MHz | 3.1 dB | 1.5 dB |
+| HD3, 400 mVpp at 80 MHz | -30.1 dBc | -40 dBc |
+| wake | 86.0 ns | 150 ns |
+| supply current | 5.65 mA | 6 mA |
+| section 3 Q in the filter | 1.52 | 5.86 to 7.16 |
+| section 3 inner phase margin | 33.2 degrees | 4 degrees |
+| folded ring margin, smaller | 1.69 dB | 3 dB |
+| input noise, 1 to 264 MHz (estimate from .noise) | 699.8 uV rms | 700 uV rms |
 
-The tone, wake, supply, noise and ac benches have not been run yet on the
-whole filter.
+The power-down current is specified at the fast corner only. It reads
+1.43 uA at ff and 85 C in the same run, against 1 uA.
 
 ## Use
 
