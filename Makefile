@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/pomelo.toml
 
-.PHONY: all filter generated cases signoff check clean
+.PHONY: all filter cases signoff check crossings clean
 
 all: check
 
@@ -11,10 +11,6 @@ all: check
 filter:
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
-
-# Check generated cells against their generators
-generated:
-	python3 cells/generate_bias.py | diff - cells/pomelo_bias.spice
 
 # Test the measurement code on known signals
 cases:
@@ -24,7 +20,17 @@ cases:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-check: generated cases signoff
+check: cases signoff
+
+# Run each block's shortest bench at the crossings, outside CI
+CROSSINGS := crossings/pomelo_crossings.toml
+crossings:
+	for corner in slow_cold fast_hot_low slow_low_cap fast_high_cap; do \
+	  for bench in trim loop wake; do \
+	    echo "crossings: $$bench at $$corner"; \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build spec

@@ -10,9 +10,9 @@ set num_threads=1
 
 * run 400 mVpp differential at 80 MHz
 * The window of 100 ns holds 8 periods of the tone and 24 of its third harmonic.
-save v(voutp) v(voutn) v(xdut.xsect1.xp) v(xdut.xsect1.xn) v(xdut.xsect3.dp) v(xdut.xsect3.dn)
+save v(voutp) v(voutn) v(xdut.mid1p) v(xdut.mid1n) v(xdut.mid2p) v(xdut.mid2n) v(xdut.xsect1.xp) v(xdut.xsect1.xn) v(xdut.xsect1.xhalfp.rail) v(xdut.xsect1.xhalfn.rail) v(xdut.xsect2.xp) v(xdut.xsect2.xn) v(xdut.xsect2.xhalfp.middle) v(xdut.xsect2.xhalfn.middle) v(xdut.xsect3.dp) v(xdut.xsect3.dn) v(xdut.xsect3.xhalfp.middleo) v(xdut.xsect3.xhalfn.middleo)
 tran 10p 150n 50n 10p
-linearize v(voutp) v(voutn) v(xdut.xsect1.xp) v(xdut.xsect1.xn) v(xdut.xsect3.dp) v(xdut.xsect3.dn)
+linearize v(voutp) v(voutn) v(xdut.mid1p) v(xdut.mid1n) v(xdut.mid2p) v(xdut.mid2n) v(xdut.xsect1.xp) v(xdut.xsect1.xn) v(xdut.xsect1.xhalfp.rail) v(xdut.xsect1.xhalfn.rail) v(xdut.xsect2.xp) v(xdut.xsect2.xn) v(xdut.xsect2.xhalfp.middle) v(xdut.xsect2.xhalfn.middle) v(xdut.xsect3.dp) v(xdut.xsect3.dn) v(xdut.xsect3.xhalfp.middleo) v(xdut.xsect3.xhalfn.middleo)
 
 * compare the harmonic with the tone
 let tone_signal = v(voutp) - v(voutn)
@@ -25,10 +25,24 @@ let hd3_dbc = 20*log10(tone_amplitude/fundamental)
 let fundamental_mv = 1000*fundamental
 
 * smallest drain-to-source voltages from node voltages
+* Each half's y is the other half's output, so halfp's IBP device ends on the
+* n output. Section 3's M2 is the nfet from o to vss.
 let smaller_first = vecmin(v(xdut.xsect1.xp))
 let smaller_second = vecmin(v(xdut.xsect1.xn))
 .include benches/include/keep_smaller.inc
 let sink1_vds = smaller
+let smaller_first = vecmin(v(xdut.xsect1.xhalfp.rail) - v(xdut.mid1n))
+let smaller_second = vecmin(v(xdut.xsect1.xhalfn.rail) - v(xdut.mid1p))
+.include benches/include/keep_smaller.inc
+let source1_vds = smaller
+let smaller_first = vecmin(v(xdut.xsect2.xp))
+let smaller_second = vecmin(v(xdut.xsect2.xn))
+.include benches/include/keep_smaller.inc
+let sink2_vds = smaller
+let smaller_first = vecmin(v(xdut.xsect2.xhalfp.middle) - v(xdut.mid2n))
+let smaller_second = vecmin(v(xdut.xsect2.xhalfn.middle) - v(xdut.mid2p))
+.include benches/include/keep_smaller.inc
+let cascode2_vds = smaller
 let smaller_first = vecmin(v(xdut.xsect3.dp) - v(voutp))
 let smaller_second = vecmin(v(xdut.xsect3.dn) - v(voutn))
 .include benches/include/keep_smaller.inc
@@ -36,11 +50,19 @@ let follower3_vds = smaller
 let smaller_first = vecmin(v(voutp))
 let smaller_second = vecmin(v(voutn))
 .include benches/include/keep_smaller.inc
-let sink3_vds = smaller
+let feedback3_vds = smaller
+let smaller_first = vecmin(v(xdut.xsect3.xhalfp.middleo) - v(voutp))
+let smaller_second = vecmin(v(xdut.xsect3.xhalfn.middleo) - v(voutn))
+.include benches/include/keep_smaller.inc
+let cascode3_vds = smaller
 echo "fundamental_mv = $&fundamental_mv"
 echo "hd3_dbc = $&hd3_dbc"
 echo "sect1_sink_vds_v = $&sink1_vds"
+echo "sect1_source_vds_v = $&source1_vds"
+echo "sect2_sink_vds_v = $&sink2_vds"
+echo "sect2_cascode_vds_v = $&cascode2_vds"
 echo "sect3_m1_vds_v = $&follower3_vds"
-echo "sect3_m7_vds_v = $&sink3_vds"
+echo "sect3_m2_vds_v = $&feedback3_vds"
+echo "sect3_cascode_vds_v = $&cascode3_vds"
 .endc
 .end

@@ -12,13 +12,13 @@ vloop_reference loop_reference_supply 0 1.8
 bloop_reference loop_reference_supply loop_iref i = 50u*(temper + 273.15)/300.15
 rloop_reference loop_reference_supply loop_iref 1meg
 cloop_reference loop_reference_supply loop_iref 0.5p
-xloop_bias vdd 0 loop_iref code4 code3 code2 code1 code0 pd loop_nbias loop_ncas loop_pbias loop_pcas loop_pd_n pomelo_bias
+xloop_bias vdd 0 loop_iref code4 code3 code2 code1 code0 pd loop_nbias loop_ncas loop_pbias loop_pcas loop_nbias1 loop_pbias1 loop_pd_n pomelo_bias
 rloop_inp input_common loop_inp 100
 rloop_inn input_common loop_inn 100
 
 * section 1 with x of half a to the cross gate of half b broken
-xs1a vdd 0 loop_inp s1_xa s1_xb s1_outn loop_nbias loop_ncas loop_pbias loop_pcas pd loop_pd_n pomelo_sect1_half
-xs1b vdd 0 loop_inn s1_xb s1_cross_b s1_outp loop_nbias loop_ncas loop_pbias loop_pcas pd loop_pd_n pomelo_sect1_half
+xs1a vdd 0 loop_inp s1_xa s1_xb s1_outn loop_nbias1 loop_ncas loop_pbias1 loop_pcas pd loop_pd_n pomelo_sect1_half
+xs1b vdd 0 loop_inn s1_xb s1_cross_b s1_outp loop_nbias1 loop_ncas loop_pbias1 loop_pcas pd loop_pd_n pomelo_sect1_half
 vloop_s1 s1_cross_b s1_xa dc 0 ac 0
 iloop_s1 0 s1_cross_b dc 0 ac 0
 
@@ -40,13 +40,23 @@ cloop_loadn s3_outn 0 250f
 set num_threads=1
 .include benches/include/trim_search.inc
 
-* fit section 3 inside the filter at 240 MHz
-ac lin 3 1meg 240meg
+* fit each section inside the filter
+ac lin 40 1meg 150meg
+let section_response = (v(xdut.mid1p) - v(xdut.mid1n))/(v(vinp) - v(vinn))
+.include benches/include/section_fit.inc
+echo "f1_mhz = $&section_f0_mhz"
+echo "q1 = $&section_q"
+ac lin 40 1meg 250meg
+let section_response = (v(xdut.mid2p) - v(xdut.mid2n))/(v(xdut.mid1p) - v(xdut.mid1n))
+.include benches/include/section_fit.inc
+echo "f2_mhz = $&section_f0_mhz"
+echo "q2 = $&section_q"
+ac lin 40 1meg 320meg
 let section_response = (v(voutp) - v(voutn))/(v(xdut.mid2p) - v(xdut.mid2n))
-set section_zero = 1
 .include benches/include/section_fit.inc
 set q3_value = $&section_q
 echo "f3_mhz = $&section_f0_mhz"
+echo "zero3_mhz = $&section_zero_mhz"
 alter vsignal acmag = 0
 
 * inner loop of section 3

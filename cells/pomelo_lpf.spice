@@ -2,10 +2,12 @@
 .subckt pomelo_lpf vdd vss vinp vinn voutp voutn iref code4 code3 code2 code1 code0 pd
 
 * bias and trim
-xbias vdd vss iref code4 code3 code2 code1 code0 pd nbias ncas pbias pcas pd_n pomelo_bias
+xbias vdd vss iref code4 code3 code2 code1 code0 pd nbias ncas pbias pcas nbias1 pbias1 pd_n pomelo_bias
 
 * three sections in rising Q
-xsect1 vdd vss vinp vinn mid1p mid1n nbias ncas pbias pcas pd pd_n pomelo_sect1
+* Section 1 has its own line pair, because its follower drifts with
+* temperature and code unlike those of sections 2 and 3.
+xsect1 vdd vss vinp vinn mid1p mid1n nbias1 ncas pbias1 pcas pd pd_n pomelo_sect1
 xsect2 vdd vss mid1p mid1n mid2p mid2n nbias ncas pbias pcas pd pd_n pomelo_sect2
 xsect3 vdd vss mid2p mid2n voutp voutn nbias ncas pbias pcas pd pd_n pomelo_sect3
 
@@ -14,6 +16,8 @@ xsect3 vdd vss mid2p mid2n voutp voutn nbias ncas pbias pcas pd pd_n pomelo_sect
 cwire_nbias nbias vss 20f
 cwire_ncas ncas vss 20f
 cwire_pbias pbias vss 20f
+cwire_nbias1 nbias1 vss 20f
+cwire_pbias1 pbias1 vss 20f
 cwire_pcas pcas vss 20f
 cwire_pd_n pd_n vss 20f
 cwire_pd pd vss 20f

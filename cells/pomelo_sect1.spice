@@ -3,28 +3,39 @@
 .subckt pomelo_sect1_half vdd vss in x cross y nbias ncas pbias pcas pd pd_n
 
 * input follower
-xheader top pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ drop under 10 mV at 0.3 mA
-xfollower top in x x sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ low Vgs keeps the sink saturated at ss
-xsink x nbias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92 $ 24 units, IBN 0.6 mA
+* The follower stays on in power-down with its gate at the 0.9 V input, so
+* its header is a stacked pair of off devices to keep the leakage down.
+xheaderupper stack pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drop near 5 mV at 0.2 mA, follower drain has 1.4 V to spare
+xheader top pd stack vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second of the stacked pair
+xfollower top in x x sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ best HD3 of 10 to 40 um, narrower puts the sink in triode, wider runs near weak inversion
+xsink x nbias vss vss sky130_fd_pr__nfet_01v8 w=92 l=0.5 nf=23 ad=26.68 as=26.68 pd=197.34 ps=197.34 $ 23 units, IBN 0.58 mA
 
 * cross-coupled feedback
-xfeedback x cross y y sky130_fd_pr__pfet_01v8 w=400 l=0.18 nf=40 ad=116 as=116 pd=823.2 ps=823.2 $ m near 0.84, L 0.18 halves gds against 0.15
+xfeedback x cross y y sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ dense for linearity, m near 0.92 with 14 source units
 
 * output source
-xswitch rail pd vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12 $ 10 um a unit keeps the mirror error small
-xsource y pbias rail vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12 $ 14 units, IBP 0.35 mA
+* No cascode here because y at ss leaves no room for one, and Q1 hardly
+* depends on m.
+xswitch rail pd vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12 $ 14 unit headers
+xsource y pbias rail vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12 $ 14 units, IBP near 0.38 mA
 
 * power-down clamps
 xclampy y pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on y
 xclampx x pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on x
 
 * filter capacitors
-xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=74.5 l=74.5 $ C1 11.14 pF, tuned for 100.5 MHz
-xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=52.65 l=52.65 $ C2 5.57 pF, n 0.5 for Q 0.68
+xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=55.09 l=55.09 $ C1 6.1 pF, tuned for 100.5 MHz at tt
+xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=43.57 l=43.57 $ C2 3.8 pF, tuned for Q 0.68 at tt
 
 * estimated wire load
-cwirex x vss 5f
-cwirey y vss 5f
+* The follower's isolated p-well is taken as 14 um by 6 um over deep n-well
+* at vdd, 0.19 fF/um2 and 0.1 fF/um of edge at 1.6 V of reverse bias.
+cwellx x vdd 20f
+cwirex x vss 10f
+cwirey y vss 10f
+cwiretop top vss 2f
+cwirestack stack vss 1f
+cwirerail rail vss 5f
 .ends pomelo_sect1_half
 
 .subckt pomelo_sect1 vdd vss inp inn outp outn nbias ncas pbias pcas pd pd_n

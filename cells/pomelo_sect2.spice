@@ -3,15 +3,19 @@
 .subckt pomelo_sect2_half vdd vss in x cross y nbias ncas pbias pcas pd pd_n
 
 * input follower
-xheader top pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ drop under 10 mV at 0.35 mA
-xfollower top in x x sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ high density pulls x down from 1.1 V
-xsink x nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4 $ 30 units, IBN 0.75 mA
+xheader top pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ drop under 10 mV at 0.3 mA
+xfollower top in x x sky130_fd_pr__nfet_01v8 w=20 l=0.2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ near M2's gm/I, so m holds within 3 % over process
+xsink x nbias vss vss sky130_fd_pr__nfet_01v8 w=108 l=0.5 nf=27 ad=31.32 as=31.32 pd=231.66 ps=231.66 $ 27 units, IBN 0.68 mA
 
 * cross-coupled feedback
-xfeedback x cross y y sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=60 ad=174 as=174 pd=1234.8 ps=1234.8 $ m near 2.2 in weak inversion
+* M2 runs at l=0.2 because at l=0.15 its gds is a third of gm1, carries
+* most of the damping and moves Q2 from 1.29 to 2.35 over process; at
+* l=0.2 gds is under 8 % of gm1 and m and n set Q2. A longer M2 lifts y
+* and pushes the IBP cascode into triode at cold, low supply.
+xfeedback x cross y y sky130_fd_pr__pfet_01v8 w=320 l=0.2 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56 $ gm/I near 14, Vsg 0.91 V at tt
 
 * output source
-xswitch rail pd vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ 10 um a unit keeps the mirror error small
+xswitch rail pd vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ 20 unit headers
 xsource middle pbias rail vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ 20 units, IBP 0.5 mA
 xcascode y pcas middle vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ holds IBP against vdd, Q2 follows IBP/IBN
 
@@ -20,12 +24,18 @@ xclampy y pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xclampx x pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on x
 
 * filter capacitors
-xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=33.72 l=33.72 $ C1 2.29 pF, tuned for 194.8 MHz
-xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=40.68 l=40.68 $ C2 3.33 pF, n 1.45 for Q 1.81
+xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=39.05 l=39.05 $ C1 3.0 pF, f2 placed against f1 and f3 in the whole filter
+xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 $ C2 4.0 pF, keeps Q 1.81 with C1
 
 * estimated wire load
-cwirex x vss 5f
-cwirey y vss 5f
+* The follower's isolated p-well is taken as 14 um by 6 um over deep n-well
+* at vdd, 0.19 fF/um2 and 0.1 fF/um of edge at 1.5 V of reverse bias.
+cwellx x vdd 20f
+cwirex x vss 10f
+cwirey y vss 10f
+cwiretop top vss 2f
+cwirerail rail vss 5f
+cwiremiddle middle vss 5f
 .ends pomelo_sect2_half
 
 .subckt pomelo_sect2 vdd vss inp inn outp outn nbias ncas pbias pcas pd pd_n

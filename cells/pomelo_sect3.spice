@@ -3,33 +3,41 @@
 .subckt pomelo_sect3_half vdd vss in o d gate nbias ncas pbias pcas pd pd_n
 
 * input follower
-xfollower d in o o sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ L 2 keeps gd at d low
+xfollower d in o o sky130_fd_pr__nfet_01v8 w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short, so its transit lag stays small against 1/Q
 
-* drain current source
-xswitchd railsource pd vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 10 um a unit
-xsource middle pbias railsource vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 3 units, I1 63 uA read at tt against 75 uA set
-xcascode d pcas middle vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ lifts the source resistance well above 1/gd
+* drain current source, 2 units
+xswitchd railsource pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ header of the 2 drain units, drop under 10 mV
+xsourced middled pbias railsource vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 p units, about 50 uA into d
+xcascoded d pcas middled vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.60 as=11.60 pd=80.58 ps=80.58 $ half the unit density, so the source keeps its Vdsat at 85 C
 
 * feedback device
-xswitchf railfeedback pd vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=200.58 ps=200.58 $ near 20 ohm against 1/gm2 of 250 ohm
-xfeedback o gate railfeedback vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ L 0.3 cuts gds at o
+* M2 is an nfet to vss, so d sits one Vgs above vss and M1 gains headroom
+* as the input common mode falls at the fast corner and rises at the slow one.
+xfeedback o gate vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ fT near 7 GHz, so its gate is a third of C1
 
-* output sink
-xsink o nbias vss vss sky130_fd_pr__nfet_01v8 w=92 l=0.5 nf=23 ad=26.68 as=26.68 pd=184.58 ps=184.58 $ 23 units, 575 uA
+* output current source, 40 units
+xswitcho railoutput pd vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=116.00 as=116.00 pd=800.58 ps=800.58 $ header of the 40 output units, drop under 10 mV
+xsourceo middleo pbias railoutput vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=116.00 as=116.00 pd=800.58 ps=800.58 $ I2 near 0.9 mA holds the swing of M2 to a third of its current
+xcascodeo o pcas middleo vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=174.00 as=174.00 pd=1200.58 ps=1200.58 $ two thirds of the unit density
 
 * power-down clamps
-xclampd d pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on d
-xclampo o pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on o
+xclampd d pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on d, pulls d to vdd in power-down
+xclampm middled pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pbias coupling left middled 0.15 V above vdd without it
+xclampo o pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on o, pulls o to vss in power-down
 
 * filter capacitors
-xc1 d vss sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 $ C1 near 0.12 pF, not yet tuned for 256.5 MHz
-xc2 o vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ C2 near 2.0 pF, not yet tuned for Q 6.51
+xc1 d vss sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32 $ C1 0.21 pF, with M2 gate a third, f3 placed against f1 and f2 in the whole filter
+xc2 o vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5 $ C2 4.7 pF, keeps Q 6.51 with C1
 
-* estimated wire load
-cwired d vss 3f
-cwireo o vss 5f
+* estimated wire and well loads
+* The follower's isolated p-well over deep n-well loads o. Its 81 um2 and
+* 36 um of edge at about 1.3 V of reverse bias give near 30 fF.
+cwired d vss 5f
+cwireo o vss 8f
+cwellp o vss 30f
 cwiregate gate vss 2f
-cwiremiddle middle vss 2f
+cwiremiddled middled vss 2f
+cwiremiddleo middleo vss 6f
 .ends pomelo_sect3_half
 
 .subckt pomelo_sect3 vdd vss inp inn outp outn nbias ncas pbias pcas pd pd_n

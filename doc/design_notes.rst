@@ -199,3 +199,258 @@ Section 2 passes its oscillation bound at ss and section 3's inner loop has a
 negative margin at ff, so the figures at those corners come from a filter
 with an unstable section. The typical noise figure meets its stretch limit
 only at the railed code.
+
+Second cut
+----------
+
+The second cut rebuilt every block from the first cut's failures. The block
+figures below come from the block decks under ``benches/design`` with the
+bias stand-in (an ideal unit current into a cascoded unit diode), at tt
+(1.8 V, 27 C), ss (1.71 V, -40 C) and ff (1.89 V, 85 C). At ss and ff the unit
+current was first set so that the section's f0 lands on target at that
+process, 27 C and 1.8 V, which stands in for the trim. The combined SKY130
+library keeps the MIM at its nominal value at tt, ss and ff, so the
+capacitor corners were read separately where noted.
+
+Section 3 in the mirror form
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Section 3 now uses the mirror form of the high-Q cell. M2 is an nfet from o to
+vss with its gate on d, and the output is fed by a cascoded pfet source. In
+the pfet form, low supply, high Vsg2 and a high input all fall together at
+ss (M1 read -0.09 V of Vds - Vdsat at ss with a 1.35 V input). In the mirror
+form M1's Vds is Vgs2 + Vgs1 - vin, and an nfet M2 at 48/0.5 um reaches an fT
+near 7 GHz, so its gate is about a third of C1.
+
+Decks ``sect3_ac.sp``, ``sect3_loop.sp``, ``sect3_hd3.sp`` and
+``sect3_supply.sp``, with the input at 1.25 V:
+
+=============================================== ========== ========== ==========
+figure                                          tt         ss         ff
+=============================================== ========== ========== ==========
+unit current after trim (uA)                    25.0       25.70      24.36
+Q at 27 C, 1.8 V                                6.469      6.412      6.488
+Q range over 1.71 to 1.89 V and -40 to 85 C     5.96-7.10  5.89-7.04  5.98-7.14
+inner-loop phase margin (degrees)               7.73-9.28  7.80-9.40  7.69-9.25
+HD3 at 1.71 V, -40 C (dBc)                      -41.4      -42.8      -40.5
+HD3 at 1.8 V, 27 C (dBc)                        -55.1      -55.7      -57.1
+M1 Vds - Vdsat at 1.71 V, -40 C, rest/peak (V)  0.286/0.164 0.326/0.205 0.246/0.124
+supply current at 1.8 V, 27 C (mA)              1.880      1.891      1.868
+power-down current at 1.89 V, 85 C (uA)         0.007      0.0007     0.037
+=============================================== ========== ========== ==========
+
+f0 reads 188.0, 256.4 and 330.4 MHz at 15, 25 and 40 uA a unit at tt, so its
+bandwidth exponent is 0.575. With a PTAT unit current f0 reads 256.6, 256.4
+and 251.9 MHz at -40, 27 and 85 C.
+
+Q holds within 5.86 to 7.16 at every process, supply and temperature only with
+the input near 1.25 V. The window is 1.10 to 1.45 V at ss and -40 C but only
+1.15 to 1.25 V at ff and 85 C. The low end is lost as o falls and M2's
+drain conductance rises, the high end as M1 runs out of drain-source voltage,
+both when hot.
+
+Folded sections
+~~~~~~~~~~~~~~~
+
+Decks ``sect1_ac.sp``, ``sect2_ac.sp``, ``sect1_loop.sp``, ``sect2_loop.sp``,
+``sect1_hd3.sp``, ``sect2_hd3.sp`` and the power-down decks, with the chosen
+temperature slopes (k of 1.0 for nbias1, 0.9 for pbias1, 1.1 for nbias and
+1.0 for pbias):
+
+=============================================== ========== ========== ==========
+figure                                          tt         ss         ff
+=============================================== ========== ========== ==========
+section 1 f0 (MHz) and Q                        100.5/0.680 98.6/0.697 99.1/0.653
+section 2 f0 (MHz) and Q                        194.8/1.811 192.1/2.553 190.9/1.290
+ring margin, sections 1 and 2 (dB)             19.7/5.02  19.2/3.54  21.0/7.26
+section 1 HD3 share at the filter output (dBc)  -45.6      -43.1      -45.4
+section 2 HD3 share at the filter output (dBc)  -53.3      -45.1      -55.4
+supply current, sections 1 and 2 (mA)           1.185/1.493 0.880/1.255 1.398/1.565
+section 2 output common mode (V)                1.111      1.309      0.920
+section 1 sink Vds - Vdsat at rest (V)          0.035      0.015      0.068
+section 2 IBP cascode Vds - Vdsat at rest (V)   0.286      0.035      0.547
+power-down current, sections 1 and 2 (uA)       --         --         0.011/0.0003
+=============================================== ========== ========== ==========
+
+Section 1's follower header is now a stacked pair, since its follower stays on
+in power-down with its gate at the 0.9 V input, and nearly all of its 0.011 uA
+flows there. From 1.71 to 1.89 V at tt, section 1's f0 moves by -0.20 and
++0.14 % and section 2's by -0.38 and +0.35 %, and both Q move by less than
+0.6 %. The bandwidth exponents against the unit current (15 to 40 uA at tt)
+are 0.69 for section 1 and 0.66 for section 2.
+
+Design failures of the second cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Section 3's M1 at a 2 um channel
+  The first cut's long M1 was meant to keep gd at d low. In a scratch deck at tt
+  Q read about 18 where 5.9 was expected, because M1's own transit lags inside
+  the inner loop, so the length does add a loop pole. Fix: M1 at 0.35 um.
+
+Section 3's M2 at 0.15 um
+  gds2 read 432 uS and the conductance at o was 0.36 of gm1 at tt, which damps
+  Q. Fix: M2 at 0.5 um.
+
+Section 3's Q over temperature
+  Q first ran 6.0 to 7.17 at tt and 7.26 at ff and -40 C. Fix: M1 at 0.35 um
+  and the output source from 32 to 40 units, giving 5.89 to 7.14 at every
+  corner.
+
+Section 3's cascode middle node in power-down
+  In ``sect3_supply.sp`` the node between M4 and its cascode charged 0.15 V
+  above vdd through the pbias coupling. Fix: a clamp on that node.
+
+Section 2 with a low m
+  The first trial had m near 1.2, so C2 grew to 7.5 pF and M2's signal current
+  reached IBP, cutting M2 off (-19.5 dBc at tt). Fix: m near 2.5, with a dense
+  M1 and a wide M2.
+
+Section 2's cascoded IBP against a plain reference diode
+  In ``sect2_ac.sp`` the plain pbias diode at 1.14 V of Vds left the cascoded
+  IBP 18 % low. Fix: the reference units are cascoded like their copies.
+
+Section 2's Q across process
+  After the trim Q2 reads 2.35 at ss and 1.29 at ff at 27 C and 1.8 V. Cause:
+  M2's output conductance (gm2/gds2 near 7.8 at 0.15 um) is comparable with the
+  net damping and moves with process. A longer M2 lifts Vsg2 and section 2's
+  output past what section 3 takes. Open.
+
+HD3 attempts in the folded sections
+  Each row is a change and its share at the filter output (dBc, 400 mVpp at
+  80 MHz), from ``sect1_hd3.sp`` and ``sect2_hd3.sp``.
+
+  ==================================================== ======= ======= =======
+  change                                               tt      ss      ff
+  ==================================================== ======= ======= =======
+  section 1, 24 sink and 15 source units, k of 1       -45.1   -42.3   -45.3
+  section 1, 23 and 14 units (kept, for 1.2 mA)        -45.6   -43.1   -45.4
+  section 1, header pair of 20 um                      -46.2   -40.8
+  section 1, header pair of 40 um                      -46.4   -40.3
+  section 2 as kept                                    -53.3   -45.1   -55.4
+  ==================================================== ======= ======= =======
+
+  The unit sink (4/0.5 um) needs about 0.15 V of Vdsat, so with x swinging by
+  0.1 V section 1's M1 must sit at a Vgs of 0.65 V or less from the 0.9 V
+  input, a gm/I of 13 to 16 against the 4.7 the linearity plan asks. Section
+  1's figure also sits near a cancellation, where a few per cent of header or
+  capacitor moves it by 3 to 10 dB.
+
+Bias block
+~~~~~~~~~~
+
+The bias block is hand-written SPICE. Its 690 unit instances were first laid
+out from a table of unit counts by a one-off script that is not kept, and the
+netlist has been edited by hand since. The reference current feeds a 20-unit
+nfet diode. A CTAT current comes from a loop that holds the gate of a long
+triode device at its own level (about 1.22 V), so no gate sits on vdd. Each
+line mixes PTAT and CTAT shares ahead of its own DAC bank, and every bank is
+driven by the same code, so the mix does not move with the code.
+
+Deck ``bias_dc.sp`` at tt, after the lead's changes below, gives the current
+that one section unit copies (uA):
+
+======== ======= ======= ======= ======= ======= ========================
+line     code 0  code 3  code 16 code 28 code 31 k from -40 to 85 C
+======== ======= ======= ======= ======= ======= ========================
+nbias    13.28   15.48   25.03   33.83   36.02   1.09
+pbias    13.56   15.76   25.07   33.25   35.22   1.06
+nbias1   14.56   16.54   25.12   33.03   35.01   1.01
+pbias1   14.63   16.59   24.99   32.61   34.48   0.91
+======== ======= ======= ======= ======= ======= ========================
+
+The block draws 265 uA at tt. The block decks ``bias_wake.sp`` and
+``bias_core_loop.sp`` give, at code 16:
+
+================================== ========= ========= =========
+figure                             tt        ss        ff
+================================== ========= ========= =========
+slowest line to 2 % after release  54.8 ns   86.2 ns   74.1 ns
+power-down current                 0.78 nA   0.63 nA   16.8 nA
+CTAT core phase margin             51.1 deg  64.9 deg  52.2 deg
+CTAT core start-up to 1 %          27.4 ns   45.0 ns   22.7 ns
+================================== ========= ========= =========
+
+These wake and core figures were read before the changes below, which touch
+only the mixes and the section 1 banks.
+
+The section units measured a bandwidth exponent near 0.69 for section 1,
+0.66 for section 2 and 0.575 for section 3, so section 1's follower does not
+sit in the weak inversion the plan assumed. Its banks were therefore cut from
+35 to 22 fixed units, close to the 18 of the shared banks, and its mix diodes
+scaled to keep 25 uA a unit at code 16. The mixes were set to the slopes the
+sections asked for (k of 1.07 for the shared lines, 1.0 and 0.95 for section
+1's pair), and one mix diode of each shared line was resized so that nbias and
+pbias agree within 0.2 % at code 16.
+
+Open in the bias block: the line currents move by up to 1.2 % from 1.71 to
+1.89 V against 0.5 %; pcas leaves a section p unit 0.43 V of Vds rather than
+0.2 to 0.25 V; the nbias to pbias ratio moves by about 2 % between codes 0
+and 28, because their banks differ in type; and no line carries 0.15 mA
+of standing current (the wake is met by clamping the mix nodes fully on in
+power-down, so they drive a burst into the lines at release).
+
+Design failures of the bias block
+  Each was met in ``bias_dc.sp``, ``bias_wake.sp`` or ``bias_core_loop.sp``.
+
+  - PTAT shares read twice their value, from narrow copies against a wide
+    diode. Fix: every copy has its diode's geometry.
+  - Line currents moved 2.7 to 4.3 % with supply, from mirror drains that
+    followed vdd. Fix: the share sums and banks are cascoded.
+  - Source-side code switches dropped 13 mV and degenerated the units. Fix:
+    the switches sit on the drain side.
+  - A 20 mV difference between rails gave a 34 % share error. Fix: every
+    pfet copy sits on its own diode's rail.
+  - The lines took 170 to 250 ns to wake at tt. Fix: full-on clamps on the
+    rail and mix nodes, ncas held at vdd and pcas at vss in power-down.
+  - Clamps fighting conducting devices drew 157 to 617 uA in power-down at tt.
+    Fix: the pcas clamp removed, stacked cut pairs on the clamped banks, own
+    rails for the levels held at vdd.
+  - The mix transmission gates leaked 121 nA each at ff and 85 C. Fix: 2/0.5 um
+    gates, 16.8 nA in all.
+  - ncas took 115 ns to wake at ss. Fix: a switch in the diode's source and
+    twice the ncas current.
+
+Section 2 with a longer M2
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Section 2 at 0.15 um drew about 87 % of its damping from M2's gds (gm/gds
+near 8), which moves with process, so Q2 read 2.35 at ss and 1.29 at ff after
+the trim. M1 is now 20/0.2 um and M2 320/0.2 um (gm/gds near 36), so gds2 is
+5 to 8 % of gm1 and m and the capacitor ratio set Q2. Deck ``sect2_ac.sp``
+with the bias stand-in at k of 1:
+
+============================================= ======== ======== ========
+figure                                        ss       tt       ff
+============================================= ======== ======== ========
+Q2 after trim at 27 C, 1.8 V                  1.820    1.803    1.773
+Q2 at -40 / 85 C, 1.8 V                       1.871/1.786 1.814/1.770 1.768/1.737
+Q2 at the corner's own supply and temperature 2.027    --       1.738
+ring margin at the corner (dB)                5.10     5.89     6.05
+output common mode at -40 / 85 C (V)          1.432/1.181 1.399/1.139 1.337/1.083
+HD3 share at the filter output (dBc)          -35.8    -43.4    -52.5
+supply current (mA)                           1.554    1.509    1.468
+============================================= ======== ======== ========
+
+Attempts on the way, each with Q2 at ss, tt and ff after trim: M2 at
+0.18 um stayed gds-bound (-9.7 % at ff); a wide M1 with a long M2 put the
+IBP cascode in triode even at tt; a narrow, long M1 brought back the drift of
+m at ff. An alternative with M1 at 16/0.2 um and M2 at 480/0.3 um reads
+1.831, 1.809 and 1.804 and -48.9 dBc at tt, but its cascode is in triode at
+tt and -40 C.
+
+Open: at ss, 1.71 V and -40 C the IBP cascode leaves saturation (-0.085 V of
+Vds - Vdsat), so Q2 rises by 11 % and f2 falls to 182.6 MHz. The stack does
+not fit in 1.71 V with the output at 1.43 V.
+
+Section 3 with a folded drain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To widen section 3's input window, M1's drain was folded through a pfet on
+pcas into d, with a cascoded n sink taking the folded current. The window in
+which Q holds over all nine conditions grew to 1.10 to 1.50 V at tt and ff,
+but with the code held f0 moved by -10.4 and +5.5 % over temperature, HD3 at
+1.71 V and -40 C fell to -26.6 dBc, and in the whole filter at ff the
+response of section 3 no longer fitted a biquad. The mirror form without the
+fold is kept. Other attempts in the same deck: M2 cascoded on ncas (Q ran
+9.55 to 5.06 over temperature, M2 in triode); a long M1 (no longer a
+biquad); a level shift from d to M2's gate (d at 1.6 V, its source in triode).

@@ -4,24 +4,44 @@
 .include ../../cells/pomelo_sect1.spice
 .include ../../cells/pomelo_sect2.spice
 .param supply=1.8
+.param unit1=25u
+.param unit2=25u
+.param k1n=1
+.param k1p=1
+.param k2n=1
+.param k2p=1
 .temp 27
 
 * supplies, one per block for its current
 vsect1 vdd1 0 {supply}
 vsect2 vdd2 0 {supply}
-vbias vddb 0 {supply}
+vbias vbias 0 {supply}
 vpd pd 0 0
 vpdn pd_n 0 {supply}
 
 * bias stand-in for pomelo_bias, a bench fixture only
-inbias vddb nbias 25u
-xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-incas vddb ncas 25u
-xncas ncas ncas 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ipbias pbias 0 25u
-xpbias pbias pbias vddb vddb sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-ipcas pcas 0 25u
-xpcas pcas pcas vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each reference unit sits under a cascode on ncas or pcas, so it carries
+* exactly the unit current at the Vds that a cascoded copy sees.
+vnlift nlift 0 0.22
+bncas vbias ncas i = {unit2}*((temper + 273.15)/300.15)^{k2n}
+xncas ncas ncas nlift 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vplift vbias plift 0.22
+bpcas pcas 0 i = {unit2}*((temper + 273.15)/300.15)^{k2p}
+xpcas pcas pcas plift vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+bnbias1 vbias nbias1 i = {unit1}*((temper + 273.15)/300.15)^{k1n}
+xnreference1 nmiddle1 nbias1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncascode1 nbias1 ncas nmiddle1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+bpbias1 pbias1 0 i = {unit1}*((temper + 273.15)/300.15)^{k1p}
+xpswitch1 prail1 pd vbias vbias sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpreference1 pmiddle1 pbias1 prail1 vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpcascode1 pbias1 pcas pmiddle1 vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+bnbias2 vbias nbias2 i = {unit2}*((temper + 273.15)/300.15)^{k2n}
+xnreference2 nmiddle2 nbias2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncascode2 nbias2 ncas nmiddle2 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+bpbias2 pbias2 0 i = {unit2}*((temper + 273.15)/300.15)^{k2p}
+xpswitch2 prail2 pd vbias vbias sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpreference2 pmiddle2 pbias2 prail2 vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpcascode2 pbias2 pcas pmiddle2 vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * inputs through 100 ohm
 vinp sourcep 0 dc 0.9 ac 0.5
@@ -29,39 +49,56 @@ vinn sourcen 0 dc 0.9 ac -0.5
 rinp sourcep inp 100
 rinn sourcen inn 100
 
-* section 1 loaded by section 2
-xsect1 vdd1 0 inp inn midp midn nbias ncas pbias pcas pd pd_n pomelo_sect1
-xsect2 vdd2 0 midp midn outp outn nbias ncas pbias pcas pd pd_n pomelo_sect2
+* section 1 loaded by section 2 and an estimate of section 3's input
+xsect1 vdd1 0 inp inn midp midn nbias1 ncas pbias1 pcas pd pd_n pomelo_sect1
+xsect2 vdd2 0 midp midn outp outn nbias2 ncas pbias2 pcas pd pd_n pomelo_sect2
 cloadp outp 0 60f
 cloadn outn 0 60f
 
 .control
 set num_threads=1
-set ngbehavior=hsa
 
-* operating point
+* supply current from a quiet transient
+tran 50p 40n
+meas tran idd_ma avg i(vsect1) from=20n to=40n
+let idd_ma = -idd_ma*1e3
+print idd_ma
+
+* operating point of one half
 op
-let idd_ma = -i(vsect1)*1e3
 let i1_ua = @m.xsect1.xhalfp.xfollower.msky130_fd_pr__nfet_01v8[id]*1e6
 let ibp_ua = abs(@m.xsect1.xhalfp.xfeedback.msky130_fd_pr__pfet_01v8[id])*1e6
 let ibn_ua = @m.xsect1.xhalfp.xsink.msky130_fd_pr__nfet_01v8[id]*1e6
-let gm1 = @m.xsect1.xhalfp.xfollower.msky130_fd_pr__nfet_01v8[gm]
-let gm2 = @m.xsect1.xhalfp.xfeedback.msky130_fd_pr__pfet_01v8[gm]
-let m = gm2/gm1
-let gm1_over_i = gm1/(i1_ua*1e-6)
+let gm1_ms = @m.xsect1.xhalfp.xfollower.msky130_fd_pr__nfet_01v8[gm]*1e3
+let gm2_ms = @m.xsect1.xhalfp.xfeedback.msky130_fd_pr__pfet_01v8[gm]*1e3
+let m = gm2_ms/gm1_ms
+let gm1_over_i1 = gm1_ms*1e3/i1_ua
+let gm2_over_i2 = gm2_ms*1e3/ibp_ua
 let x_v = v(xsect1.xp)
 let y_v = v(midn)
 let vgs1 = v(inp) - x_v
-let sink_margin = x_v - @m.xsect1.xhalfp.xsink.msky130_fd_pr__nfet_01v8[vdsat]
-let source_margin = abs(@m.xsect1.xhalfp.xsource.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsect1.xhalfp.xsource.msky130_fd_pr__pfet_01v8[vdsat])
-let feedback_margin = abs(@m.xsect1.xhalfp.xfeedback.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsect1.xhalfp.xfeedback.msky130_fd_pr__pfet_01v8[vdsat])
-print idd_ma i1_ua ibp_ua ibn_ua gm1 gm2 m gm1_over_i
-print x_v y_v vgs1 sink_margin source_margin feedback_margin
+let vsg2 = abs(@m.xsect1.xhalfp.xfeedback.msky130_fd_pr__pfet_01v8[vgs])
+print i1_ua ibp_ua ibn_ua gm1_ms gm2_ms m gm1_over_i1 gm2_over_i2
+print x_v y_v vgs1 vsg2
 
-* reference gain at 100 kHz
+* headroom of every source and sink in the signal path
+let sink_vds = @m.xsect1.xhalfp.xsink.msky130_fd_pr__nfet_01v8[vds]
+let sink_vdsat = @m.xsect1.xhalfp.xsink.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_margin = sink_vds - sink_vdsat
+let switch_vds = abs(@m.xsect1.xhalfp.xswitch.msky130_fd_pr__pfet_01v8[vds])
+let source_vds = abs(@m.xsect1.xhalfp.xsource.msky130_fd_pr__pfet_01v8[vds])
+let source_vdsat = abs(@m.xsect1.xhalfp.xsource.msky130_fd_pr__pfet_01v8[vdsat])
+let source_margin = source_vds - source_vdsat
+let feedback_vds = abs(@m.xsect1.xhalfp.xfeedback.msky130_fd_pr__pfet_01v8[vds])
+let feedback_vdsat = abs(@m.xsect1.xhalfp.xfeedback.msky130_fd_pr__pfet_01v8[vdsat])
+let feedback_margin = feedback_vds - feedback_vdsat
+print sink_vds sink_vdsat sink_margin switch_vds source_vds source_vdsat source_margin
+print feedback_vds feedback_vdsat feedback_margin
+
+* gain near DC
 ac lin 1 100k 100k
 let h = (v(midp) - v(midn))/(v(inp) - v(inn))
-let hdc = mag(h)
+let dc_gain = mag(h)
 set reference = $curplot
 
 * f0 and Q from one point at 0.8 f0
@@ -72,8 +109,7 @@ let w = 2*pi*80.4e6
 let w0 = w/sqrt(1 - real(r))
 let f0_mhz = w0/(2*pi)/1e6
 let q = w/(w0*imag(r))
-let dc_gain = {$reference}.hdc
-let n = (52.65 + 0.15)^2/(74.5 + 0.15)^2
-print f0_mhz q n dc_gain
+let dc_gain = {$reference}.dc_gain
+print f0_mhz q dc_gain
 .endc
 .end

@@ -1,43 +1,47 @@
-* Section 1 HD3 against follower Vgs at the slow corner
+* Section 1 HD3 share at the filter output
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/pomelo_sect1.spice
 .include ../../cells/pomelo_sect2.spice
-.param supply=1.71
-.param fingers=16
-.temp -40
+.param supply=1.8
+.param unit1=25u
+.param unit2=25u
+.param k1n=1
+.param k1p=1
+.param k2n=1
+.param k2p=1
+.temp 27
 
-* section 1 half with its follower width as a parameter
-* This copy of the cell's half differs only in xfollower, so the width can be
-* swept in one run.
-.subckt trial_half vdd vss in x cross y nbias ncas pbias pcas pd pd_n
-xheader top pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xfollower top in x x sky130_fd_pr__nfet_01v8 w={10*fingers} l=0.15 nf={fingers} ad={2.9*fingers} as={2.9*fingers} pd={20.58*fingers} ps={20.58*fingers}
-xsink x nbias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92
-xfeedback x cross y y sky130_fd_pr__pfet_01v8 w=400 l=0.18 nf=40 ad=116 as=116 pd=823.2 ps=823.2
-xswitch rail pd vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xsource y pbias rail vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xclampy y pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclampx x pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=74.5 l=74.5
-xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=52.65 l=52.65
-cwirex x vss 5f
-cwirey y vss 5f
-.ends trial_half
-
-* supplies
-vsect vdd 0 {supply}
-vbias vddb 0 {supply}
+* supplies, one per block for its current
+vsect1 vdd1 0 {supply}
+vsect2 vdd2 0 {supply}
+vbias vbias 0 {supply}
 vpd pd 0 0
 vpdn pd_n 0 {supply}
 
-* PTAT bias stand-in, a bench fixture only
-bnbias vddb nbias i = 25u*(temper + 273.15)/300.15
-xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-bpbias pbias 0 i = 25u*(temper + 273.15)/300.15
-xpbias pbias pbias vddb vddb sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vncas ncas 0 0.9
-vpcas pcas 0 0.9
+* bias stand-in for pomelo_bias, a bench fixture only
+* Each reference unit sits under a cascode on ncas or pcas, so it carries
+* exactly the unit current at the Vds that a cascoded copy sees.
+vnlift nlift 0 0.22
+bncas vbias ncas i = {unit2}*((temper + 273.15)/300.15)^{k2n}
+xncas ncas ncas nlift 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vplift vbias plift 0.22
+bpcas pcas 0 i = {unit2}*((temper + 273.15)/300.15)^{k2p}
+xpcas pcas pcas plift vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+bnbias1 vbias nbias1 i = {unit1}*((temper + 273.15)/300.15)^{k1n}
+xnreference1 nmiddle1 nbias1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncascode1 nbias1 ncas nmiddle1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+bpbias1 pbias1 0 i = {unit1}*((temper + 273.15)/300.15)^{k1p}
+xpswitch1 prail1 pd vbias vbias sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpreference1 pmiddle1 pbias1 prail1 vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpcascode1 pbias1 pcas pmiddle1 vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+bnbias2 vbias nbias2 i = {unit2}*((temper + 273.15)/300.15)^{k2n}
+xnreference2 nmiddle2 nbias2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncascode2 nbias2 ncas nmiddle2 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+bpbias2 pbias2 0 i = {unit2}*((temper + 273.15)/300.15)^{k2p}
+xpswitch2 prail2 pd vbias vbias sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpreference2 pmiddle2 pbias2 prail2 vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpcascode2 pbias2 pcas pmiddle2 vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * 400 mVpp differential at 80 MHz through 100 ohm
 vinp sourcep 0 dc 0.9 sin(0.9 0.1 80meg)
@@ -45,39 +49,55 @@ vinn sourcen 0 dc 0.9 sin(0.9 -0.1 80meg)
 rinp sourcep inp 100
 rinn sourcen inn 100
 
-* section 1 loaded by section 2
-xhalfp vdd 0 inp xp xn outn nbias ncas pbias pcas pd pd_n trial_half
-xhalfn vdd 0 inn xn xp outp nbias ncas pbias pcas pd pd_n trial_half
-xsect2 vdd 0 outp outn out2p out2n nbias ncas pbias pcas pd pd_n pomelo_sect2
-cloadp out2p 0 60f
-cloadn out2n 0 60f
+* section 1 loaded by section 2 and an estimate of section 3's input
+xsect1 vdd1 0 inp inn midp midn nbias1 ncas pbias1 pcas pd pd_n pomelo_sect1
+xsect2 vdd2 0 midp midn outp outn nbias2 ncas pbias2 pcas pd pd_n pomelo_sect2
+cloadp outp 0 60f
+cloadn outn 0 60f
+
+* ideal sections 2 and 3 behind section 1
+* Exact RLC biquads stand in for the later sections, so the output holds
+* section 1's distortion alone, lifted as the filter lifts it.
+eideal2 ideal2_drive 0 midp midn 1
+rideal2 ideal2_drive ideal2_middle 451.39
+lideal2 ideal2_middle ideal2_out 667.52n
+cideal2 ideal2_out 0 1p
+eideal3 ideal3_drive 0 ideal2_out 0 1
+rideal3 ideal3_drive ideal3_middle 95.313
+lideal3 ideal3_middle filter_out 385.00n
+cideal3 filter_out 0 1p
 
 .control
 set num_threads=1
-save v(inp) v(xp) v(outp) v(outn) v(xn)
-echo "fingers vgs_v x_min_v hd3_dbc"
-foreach count 4 8 16 32 64
-  alterparam fingers = $count
-  reset
 
-  * follower Vgs at rest
-  op
-  let vgs = v(inp) - v(xp)
-  set vgs_text = $&vgs
+* saturation voltages at rest
+op
+let sink_vdsat = @m.xsect1.xhalfp.xsink.msky130_fd_pr__nfet_01v8[vdsat]
+let source_vdsat = abs(@m.xsect1.xhalfp.xsource.msky130_fd_pr__pfet_01v8[vdsat])
+let feedback_vdsat = abs(@m.xsect1.xhalfp.xfeedback.msky130_fd_pr__pfet_01v8[vdsat])
+set operating_point = $curplot
 
-  * HD3 over the last 100 ns
-  tran 10p 150n 50n 10p
-  linearize v(outp) v(outn) v(xp)
-  let tone_signal = v(outp) - v(outn)
-  set tone_frequency = 80e6
-  .include ../include/tone_amplitude.inc
-  let fundamental = tone_amplitude
-  set tone_frequency = 240e6
-  .include ../include/tone_amplitude.inc
-  let hd3 = 20*log10(tone_amplitude/fundamental)
-  let x_min = minimum(v(xp))
-  echo "$count $vgs_text $&x_min $&hd3"
-  destroy all
-end
+* tone over the last 100 ns
+save filter_out xsect1.xp midn xsect1.xhalfp.rail vdd1
+tran 10p 150n 50n 10p
+linearize filter_out xsect1.xp midn xsect1.xhalfp.rail vdd1
+let tone_signal = v(filter_out)
+set tone_frequency = 80e6
+.include ../include/tone_amplitude.inc
+let fundamental = tone_amplitude
+set tone_frequency = 240e6
+.include ../include/tone_amplitude.inc
+let hd3_dbc = 20*log10(tone_amplitude/fundamental)
+print hd3_dbc
+
+* smallest Vds of each source and sink, less its saturation voltage
+let sink_vds_min = minimum(v(xsect1.xp))
+let switch_vds_min = minimum(v(vdd1) - v(xsect1.xhalfp.rail))
+let source_vds_min = minimum(v(xsect1.xhalfp.rail) - v(midn))
+let feedback_vds_min = minimum(v(midn) - v(xsect1.xp))
+let sink_margin = sink_vds_min - {$operating_point}.sink_vdsat
+let source_margin = source_vds_min - {$operating_point}.source_vdsat
+let feedback_margin = feedback_vds_min - {$operating_point}.feedback_vdsat
+print sink_vds_min sink_margin switch_vds_min source_vds_min source_margin feedback_vds_min feedback_margin
 .endc
 .end

@@ -4,24 +4,44 @@
 .include ../../cells/pomelo_sect1.spice
 .include ../../cells/pomelo_sect2.spice
 .param supply=1.8
+.param unit1=25u
+.param unit2=25u
+.param k1n=1
+.param k1p=1
+.param k2n=1
+.param k2p=1
 .temp 27
 
 * supplies, one per block for its current
 vsect1 vdd1 0 {supply}
 vsect2 vdd2 0 {supply}
-vbias vddb 0 {supply}
+vbias vbias 0 {supply}
 vpd pd 0 0
 vpdn pd_n 0 {supply}
 
 * bias stand-in for pomelo_bias, a bench fixture only
-inbias vddb nbias 25u
-xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-incas vddb ncas 25u
-xncas ncas ncas 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ipbias pbias 0 25u
-xpbias pbias pbias vddb vddb sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-ipcas pcas 0 25u
-xpcas pcas pcas vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each reference unit sits under a cascode on ncas or pcas, so it carries
+* exactly the unit current at the Vds that a cascoded copy sees.
+vnlift nlift 0 0.22
+bncas vbias ncas i = {unit2}*((temper + 273.15)/300.15)^{k2n}
+xncas ncas ncas nlift 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vplift vbias plift 0.22
+bpcas pcas 0 i = {unit2}*((temper + 273.15)/300.15)^{k2p}
+xpcas pcas pcas plift vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+bnbias1 vbias nbias1 i = {unit1}*((temper + 273.15)/300.15)^{k1n}
+xnreference1 nmiddle1 nbias1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncascode1 nbias1 ncas nmiddle1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+bpbias1 pbias1 0 i = {unit1}*((temper + 273.15)/300.15)^{k1p}
+xpswitch1 prail1 pd vbias vbias sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpreference1 pmiddle1 pbias1 prail1 vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpcascode1 pbias1 pcas pmiddle1 vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+bnbias2 vbias nbias2 i = {unit2}*((temper + 273.15)/300.15)^{k2n}
+xnreference2 nmiddle2 nbias2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncascode2 nbias2 ncas nmiddle2 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+bpbias2 pbias2 0 i = {unit2}*((temper + 273.15)/300.15)^{k2p}
+xpswitch2 prail2 pd vbias vbias sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpreference2 pmiddle2 pbias2 prail2 vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpcascode2 pbias2 pcas pmiddle2 vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * inputs through 100 ohm
 vinp sourcep 0 0.9
@@ -30,11 +50,11 @@ rinp sourcep inp 100
 rinn sourcen inn 100
 
 * section 1 as driver
-xsect1 vdd1 0 inp inn midp midn nbias ncas pbias pcas pd pd_n pomelo_sect1
+xsect1 vdd1 0 inp inn midp midn nbias1 ncas pbias1 pcas pd pd_n pomelo_sect1
 
 * section 2 with the cross-connection from x_a to cross_b broken
-xhalfa vdd2 0 midp x_a x_b outn nbias ncas pbias pcas pd pd_n pomelo_sect2_half
-xhalfb vdd2 0 midn x_b cross_b outp nbias ncas pbias pcas pd pd_n pomelo_sect2_half
+xhalfa vdd2 0 midp x_a x_b outn nbias2 ncas pbias2 pcas pd pd_n pomelo_sect2_half
+xhalfb vdd2 0 midn x_b cross_b outp nbias2 ncas pbias2 pcas pd pd_n pomelo_sect2_half
 vloop cross_b x_a dc 0 ac 0
 iloop 0 cross_b dc 0 ac 0
 cloadp outp 0 60f
@@ -42,22 +62,14 @@ cloadn outn 0 60f
 
 .control
 set num_threads=1
-set ngbehavior=hsa
 set loop_vsource = vloop
 set loop_isource = iloop
 set loop_driver = x_a
 set loop_receiver = cross_b
 .include ../include/loop_gain.inc
 
-* margin where the phase crosses 180 degrees
-let gain_db = db(loop_gain)
-let phase_deg = 180/pi*cph(loop_gain)
-meas ac gain_1meg_db find gain_db at=1meg
-meas ac phase_1meg find phase_deg at=1meg
-meas ac f_cross when phase_deg=180
-meas ac gain_cross_db find gain_db when phase_deg=180
-let ring_margin_db = -gain_cross_db
-let f_cross_mhz = f_cross/1e6
-print ring_margin_db f_cross_mhz
+* margin where the ring turns to positive feedback
+.include ../include/ring_margin.inc
+print ring_margin
 .endc
 .end

@@ -1,0 +1,198 @@
+Pomelo design review
+====================
+
+The plan was read against the specification by reviewers with no part in it,
+who worked concrete cases through it by hand and reported each fault with its
+failing case. The first cut was then run at ss, tt and ff and read again. This
+table keeps every finding, the fix taken into the design and what now covers
+it. A finding marked open has no row, test or run that shows it closed yet;
+its row stands in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With the conductance gd at node d, Q3 is at most 0.5 sqrt(gm2/gd), 2.2 to 3.5 with plain devices, so the bandwidth falls to about 216 MHz.
+     - high
+     - M4 cascoded, M1 long, gm2/gd of 500 or more
+     - rows q3_section and stability_highq at every corner (open)
+   * - R2
+     - At ss, 1.71 V, -40 C section 3's input reaches 1.35 to 1.47 V and d - o is 0.06 to 0.19 V against the 0.24 V M1 needs.
+     - high
+     - level plan sized as one set at ss, denser followers in sections 2 and 3
+     - hd3 bench headroom figures at every corner (open)
+   * - R3
+     - Section shares of HD3 referred to the input sum to -32 to -37 dBc at the output.
+     - high
+     - output-referred shares of -47, -53 and -53 dBc
+     - row hd3 at every corner (open)
+   * - R4
+     - At the linearity's inversion level bandwidth goes as I^0.51, so the DAC spans -16 to +14 % and the search rails at ss.
+     - high
+     - exponent measured first, K0 and groups set from it, last step compares c and c+1, warning on a rail
+     - trim bench at every corner, row trim_code (open)
+   * - R5
+     - At PTAT current f0 rises about 5 % at -40 C and m drifts 5 to 11 %.
+     - high
+     - gm swept over temperature first, each line shaped with its own slope
+     - rows bandwidth and ripple (open)
+   * - R6
+     - Branches cut by one leaky device leak up to 3 uA at ff, 85 C.
+     - high
+     - a switch at the vdd end of every branch, stacked with an off device
+     - row powerdown_current (open)
+   * - R7
+     - A differential break reads the square root of the ring gain and halves the margin in dB.
+     - medium
+     - one cross-connection broken and loaded by its gate
+     - row stability_folded; test case ``ring_ideal``
+   * - R8
+     - M1 carries IBN - IBP, so 2 % of ratio error moves Q2 by 2.8 to 7.6 %.
+     - medium
+     - cascoded IBP sources, matched mirrors
+     - rows ripple and ripple_mismatch (open)
+   * - R9
+     - A long-channel sink puts 15 pF on nbias, which takes 92 ns to charge.
+     - medium
+     - at most 10 pF a line, charged by 0.15 mA or more
+     - row wake at every corner (open)
+   * - R10
+     - The noise estimate left out the lift of later sections and the sinks' own noise.
+     - low
+     - sinks of sections 2 and 3 at gm/I of 8 or less
+     - stretch row noise at tt
+
+Findings on the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - Section 3's M1 in triode (d 22 mV above o at ss), Q3 1.52 at tt, trim railed at code 31.
+     - high
+     - M2 sized from its fT, level plan closed at ss
+     - rows q3_section and stability_highq (open)
+   * - R12
+     - Sections drift apart with temperature; with the code held the bandwidth runs 153 to 327 MHz at tt.
+     - high
+     - section 1 on its own line pair, matched drift
+     - row bandwidth at its twelve conditions (open)
+   * - R13
+     - Codes 0 and 31 give 189 and 257 MHz at tt.
+     - high
+     - exponent measured on the working filter, code landed within 3 to 28
+     - row trim_code (open)
+   * - R14
+     - Section 2 crosses its oscillation bound at ss (-0.60 dB).
+     - high
+     - mid-range code, IBP stack headroom at ss
+     - row stability_folded at every corner (open)
+   * - R15
+     - Power-down current 1.43 uA at ff, 85 C.
+     - medium
+     - leaking branches found by current, see R23
+     - row powerdown_current (open)
+   * - R16
+     - The CTAT core loop has no shown margin or start-up, and its triode resistor's gate on vdd moves its share with supply.
+     - medium
+     - loop margin shown at every corner, gate from a supply-independent level
+     - not covered yet (open)
+   * - R17
+     - The bias cell was the output of a script.
+     - low
+     - the netlist is the source, the generator removed
+     - reading of the cell
+   * - R18
+     - The isolated p-wells of the followers are missing from the schematics.
+     - medium
+     - junction estimate in each wire-load group
+     - reading of the cells; section 3's extracted rows once drawn (open)
+   * - R19
+     - A pole at 12 f0 leaves 4.1 degrees of margin but lifts Q3 to 14.2 while every other row passes.
+     - high
+     - Q tuned with every pole in place, q3 held as a row
+     - row q3_section at every corner (open)
+   * - R20
+     - M2's gate is Q f0/fT2 of C1, 60 to 155 % at ss with a low fT.
+     - high
+     - M2 sized from its fT, short channel
+     - row q3_section; crossings run (open)
+   * - R21
+     - Section 1 in weak inversion and sections 2 and 3 in strong inversion move apart by 6.4 % at code 28 and 85 C.
+     - high
+     - section 1 on its own nbias and pbias pair with its own slope and fixed units
+     - row ripple at every corner; relative f0 in the design notes (open)
+   * - R22
+     - A section's HD3 read at its own output misses the 13.6 dB lift of the later sections at 240 MHz.
+     - high
+     - shares read in the whole filter
+     - row hd3 at every corner (open)
+   * - R23
+     - Section 1's single header holds the whole supply in power-down and leaks 0.37 uA a half at ff, 85 C.
+     - high
+     - stacked header pair
+     - row powerdown_current (open)
+   * - R24
+     - Capacitors sized for noise push section 1's M1 near cut-off at the 80 MHz peak.
+     - high
+     - capacitors sized from each device's gm/I at the current budget
+     - row hd3 (open)
+   * - R25
+     - Section 1's M2 error reaches the output 3.3 times more strongly than an input error at 240 MHz.
+     - high
+     - gm/I of each device set from its own signal current and lift
+     - row hd3 (open)
+   * - R26
+     - A pfet at gm/I of 6 needs 1.15 to 1.25 V of Vsg at ss and puts section 3's M1 in triode again.
+     - high
+     - gm/I per device, level table closed with the real Vsg of every M2
+     - hd3 bench headroom figures at ss (open)
+   * - R27
+     - With one M1 width the HD3 row is at risk at tt as well as at ss.
+     - high
+     - row pursued at every corner, attempts recorded
+     - row hd3 at every corner (open)
+   * - R28
+     - The noise and area estimates assumed the first cut's capacitors.
+     - low
+     - noise carried as 1 to 1.7 mV until a .noise run lists each share
+     - stretch row noise at tt
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - A parasitic pole at 12 f0 lifts the closed-loop Q3 to 14.2 and peaks the response by 6 dB near the band edge, while every specification row still passes.
+     - high
+     - a binding row of the project's own holds Q3 inside the whole filter within 5.86 to 7.16 at every corner, fitted over a band with its zero free
+     - row q3_section; test cases ``section_fit_known`` and ``section_fit_fourth_order``
+   * - C2
+     - Temperature shaping added after one shared DAC keeps its CTAT share fixed while the code moves the rest, so IBP/IBN moves 2.8 % at code 0 and Q2 up to 11 %.
+     - high
+     - PTAT and CTAT mixed ahead of the DAC for each line, each mix scaled by its own matched bank on the same code
+     - row ripple at every corner (open)

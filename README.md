@@ -3,10 +3,13 @@
 Pomelo is a 264 MHz sixth-order differential low-pass filter for the
 baseband of an MB-OFDM UWB receiver, ahead of the ADC, on SKY130 1.8 V
 devices. Three source-follower biquads run in rising Q. Sections 1 and 2 are
-folded composite source followers and section 3 is a high-Q super source
-follower. One bias block mirrors a 50 uA PTAT reference through a 5-bit
-current DAC, so a single code trims the bandwidth once at test. The filter is
-a first cut on transistors. It trims at typical, and most rows are still open.
+folded composite source followers. Section 3 is a high-Q super source
+follower in its mirror form, with an nfet feedback device from the output to
+vss. One bias block mirrors a 50 uA PTAT reference through matched 5-bit
+current DAC banks, with its own temperature slope on each line and its own
+line pair for section 1, so a single code trims the bandwidth once at test.
+The filter works on the schematic at typical. The slow and fast corners and
+most rows are still open (see `signoff/pending`).
 
 ```
               iref   code[4:0]   pd
@@ -14,7 +17,7 @@ a first cut on transistors. It trims at typical, and most rows are still open.
            +----+--------+--------+----+
            |          pomelo_bias       |
            +---+------------+-------+---+
-               | nbias, ncas, pbias, pcas, pd_n
+               | nbias1, pbias1 (section 1), nbias, pbias, ncas, pcas, pd_n
  vinp  +-------------+   +-------------+   +-------------+  voutp
  ------| pomelo_sect1|---| pomelo_sect2|---| pomelo_sect3|-------
  vinn  | 100.5 MHz   |   | 194.8 MHz   |   | 256.5 MHz   |  voutn
