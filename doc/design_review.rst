@@ -6,7 +6,8 @@ who worked concrete cases through it by hand and reported each fault with its
 failing case. The first cut was then run at ss, tt and ff and read again. This
 table keeps every finding, the fix taken into the design and what now covers
 it. A finding marked open has no row, test or run that shows it closed yet;
-its row stands in ``signoff/pending``.
+its row stands in ``signoff/pending``. Figures named here are from ``signoff run`` on
+the working tree of commit 2ab17fc.
 
 Findings on the plan
 --------------------
@@ -24,7 +25,7 @@ Findings on the plan
      - With the conductance gd at node d, Q3 is at most 0.5 sqrt(gm2/gd), 2.2 to 3.5 with plain devices, so the bandwidth falls to about 216 MHz.
      - high
      - M4 cascoded, M1 long, gm2/gd of 500 or more
-     - rows q3_section and stability_highq at every corner (open)
+     - rows q3_section and stability_highq; met at tt and ss, q3_section open at ff
    * - R2
      - At ss, 1.71 V, -40 C section 3's input reaches 1.35 to 1.47 V and d - o is 0.06 to 0.19 V against the 0.24 V M1 needs.
      - high
@@ -49,7 +50,7 @@ Findings on the plan
      - Branches cut by one leaky device leak up to 3 uA at ff, 85 C.
      - high
      - a switch at the vdd end of every branch, stacked with an off device
-     - row powerdown_current (open)
+     - row powerdown_current, met (0.030 uA at ff, 85 C)
    * - R7
      - A differential break reads the square root of the ring gain and halves the margin in dB.
      - medium
@@ -64,7 +65,7 @@ Findings on the plan
      - A long-channel sink puts 15 pF on nbias, which takes 92 ns to charge.
      - medium
      - at most 10 pF a line, charged by 0.15 mA or more
-     - row wake at every corner (open)
+     - row wake, met at every corner (113 to 136 ns)
    * - R10
      - The noise estimate left out the lift of later sections and the sinks' own noise.
      - low
@@ -87,7 +88,7 @@ Findings on the first cut
      - Section 3's M1 in triode (d 22 mV above o at ss), Q3 1.52 at tt, trim railed at code 31.
      - high
      - M2 sized from its fT, level plan closed at ss
-     - rows q3_section and stability_highq (open)
+     - rows q3_section and stability_highq; met at tt and ss, q3_section open at ff
    * - R12
      - Sections drift apart with temperature; with the code held the bandwidth runs 153 to 327 MHz at tt.
      - high
@@ -102,17 +103,17 @@ Findings on the first cut
      - Section 2 crosses its oscillation bound at ss (-0.60 dB).
      - high
      - mid-range code, IBP stack headroom at ss
-     - row stability_folded at every corner (open)
+     - row stability_folded, met at every corner (5.02 dB or more)
    * - R15
      - Power-down current 1.43 uA at ff, 85 C.
      - medium
      - leaking branches found by current, see R23
-     - row powerdown_current (open)
+     - row powerdown_current, met; the supply bench prints each block's share
    * - R16
      - The CTAT core loop has no shown margin or start-up, and its triode resistor's gate on vdd moves its share with supply.
      - medium
      - loop margin shown at every corner, gate from a supply-independent level
-     - not covered yet (open)
+     - block deck bias_core_loop.sp only; not yet a row (open)
    * - R17
      - The bias cell was the output of a script.
      - low
@@ -127,7 +128,7 @@ Findings on the first cut
      - A pole at 12 f0 leaves 4.1 degrees of margin but lifts Q3 to 14.2 while every other row passes.
      - high
      - Q tuned with every pole in place, q3 held as a row
-     - row q3_section at every corner (open)
+     - row q3_section; met at tt and ss, open at ff
    * - R20
      - M2's gate is Q f0/fT2 of C1, 60 to 155 % at ss with a low fT.
      - high
@@ -147,7 +148,7 @@ Findings on the first cut
      - Section 1's single header holds the whole supply in power-down and leaks 0.37 uA a half at ff, 85 C.
      - high
      - stacked header pair
-     - row powerdown_current (open)
+     - row powerdown_current, met
    * - R24
      - Capacitors sized for noise push section 1's M1 near cut-off at the 80 MHz peak.
      - high

@@ -38,27 +38,36 @@ most rows are still open (see `signoff/pending`).
 
 ## Results
 
-Every figure below is from the schematic at typical (tt, 1.8 V, 27 C), from
-`signoff run signoff/pomelo.toml` on a clean clone at commit ff986c0. The
-trim search ends on code 31, so these are first-cut figures. Rows that are
-not met are listed in `signoff/pending` with their figures at every corner.
+Every figure below is from the schematic, from `signoff run
+signoff/pomelo.toml` on the working tree of commit 2ab17fc, at tt (1.8 V,
+27 C), ss (1.71 V, -40 C, high MIM) and ff (1.89 V, 85 C, low MIM). Each
+bench first runs the production search at its process, 27 C and 1.8 V, then
+holds the code. Rows that are not met are listed in `signoff/pending`.
 
-| figure | value at tt | limit |
-|---|---|---|
-| -3 dB bandwidth after trim | 257.0 MHz | 256.08 to 271.92 MHz |
-| 528 MHz tone rejection | 54.5 dB | 30 dB |
-| attenuation at 528 MHz | 53.4 dB | 30 dB |
-| ripple, 1 to 200 MHz | 3.1 dB | 1.5 dB |
-| HD3, 400 mVpp at 80 MHz | -30.1 dBc | -40 dBc |
-| wake | 86.0 ns | 150 ns |
-| supply current | 5.65 mA | 6 mA |
-| section 3 Q in the filter | 1.52 | 5.86 to 7.16 |
-| section 3 inner phase margin | 33.2 degrees | 4 degrees |
-| folded ring margin, smaller | 1.69 dB | 3 dB |
-| input noise, 1 to 264 MHz (estimate from .noise) | 699.8 uV rms | 700 uV rms |
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| trim code | 20 | 29 | 12 | 3 to 28 |
+| -3 dB bandwidth, held code, over 1.71 to 1.89 V and -40 to 85 C | 259.9 to 265.7 MHz | 187.2 to 265.6 MHz | 251.6 to 263.6 MHz | 242.88 to 285.12 MHz |
+| bandwidth at the trim condition | 266.1 MHz | | | 256.08 to 271.92 MHz |
+| 528 MHz tone rejection | 56.7 dB | 59.7 dB | 56.9 dB | 30 dB |
+| attenuation at 528 MHz | 56.2 dB | 58.8 dB | 56.5 dB | 30 dB |
+| ripple, 1 to 200 MHz | 0.97 dB | 5.02 dB | 1.00 dB | 1.5 dB |
+| ripple over 30 mismatch samples | 0.52 to 2.64 dB | | | 1.5 dB |
+| HD3, 400 mVpp at 80 MHz | -40.2 dBc | -47.2 dBc | -39.1 dBc | -40 dBc |
+| wake | 113.2 ns | 136.0 ns | 128.0 ns | 150 ns |
+| supply current | 5.42 mA | | | 6 mA |
+| power-down current | | | 0.030 uA | 1 uA |
+| section 3 inner phase margin | 8.6 degrees | 8.6 degrees | 10.7 degrees | 4 degrees |
+| folded ring margin, smaller | 5.02 dB | 5.20 dB | 6.03 dB | 3 dB |
+| section 3 Q in the filter | 6.47 | 6.59 | 5.20 | 5.86 to 7.16 |
+| input noise, 1 to 264 MHz (estimate from .noise, stretch) | 1195 uV rms | | | 700 uV rms |
 
-The power-down current is specified at the fast corner only. It reads
-1.43 uA at ff and 85 C in the same run, against 1 uA.
+The slow corner misses because section 2's IBP cascode leaves saturation at
+1.71 V and -40 C. The fast corner misses section 3's Q because section 2
+delivers about 1.08 V there, below the window in which section 3 holds its
+Q. The design notes (`doc/design_notes.rst`) keep each block's figures and
+attempts, and the design review (`doc/design_review.rst`) keeps every
+finding with what covers it.
 
 ## Use
 
@@ -68,10 +77,15 @@ code and figures, type:
 
     make filter
 
-To pass the tests (the generated cell check, the measurement test cases and
-the whole sign-off), type:
+To pass the tests (the measurement test cases and the whole sign-off), type:
 
     make check
+
+The whole sign-off takes about 18 minutes on eight cores. To run each block's
+shortest benches at the crossings of process, supply, temperature and MIM
+beyond the three corners (outside CI), type:
+
+    make crossings
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off.
 `SIGNOFF OPEN` means that every failing row stands in `signoff/pending`.
