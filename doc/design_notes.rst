@@ -454,3 +454,35 @@ response of section 3 no longer fitted a biquad. The mirror form without the
 fold is kept. Other attempts in the same deck: M2 cascoded on ncas (Q ran
 9.55 to 5.06 over temperature, M2 in triode); a long M1 (no longer a
 biquad); a level shift from d to M2's gate (d at 1.6 V, its source in triode).
+
+Whole filter, second cut
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs ``signoff sim signoff/pomelo.toml loop`` at tt, ss and ff on the cells of
+commit 2ab17fc fit each section inside the trimmed filter over a band:
+
+======== ===== =========== =========== =========== ========= =========
+corner   code  f1 / Q1     f2 / Q2     f3 / Q3     ring 2    margin 3
+======== ===== =========== =========== =========== ========= =========
+tt       20    99.2/0.685  189.0/2.00  261.6/6.47  5.02 dB   8.6 deg
+ss       29    94.2/0.707  169.0/1.78  265.9/6.59  5.20 dB   8.6 deg
+ff       12    105.0/0.653 191.5/1.74  247.4/5.20  6.03 dB   10.7 deg
+======== ===== =========== =========== =========== ========= =========
+
+The first integration read f3 28 % and f2 17 % above their targets against
+f1's 12 % at code 29 (tt), so the search pushed every section up to reach
+264 MHz. Cause: the sections were tuned on ideal bias stand-ins and
+section 3 runs faster on the real lines. Fix: section 3's MIM was raised by
+about 20 % on C1 and 14 % on C2 (C1 also holds M2's gate), to slow f3 by about
+13 %, and section 2's by 4 %, which brought the tt code from 29 to 20 and
+the ripple from 1.15 to 0.97 dB.
+
+The pcas line first left a section p unit 0.43 V of Vds instead of the 0.21 V
+the sections were tuned with, so section 2's IBP cascode was in triode and
+Q2 read 2.43 in the filter at tt. Fix: the pcas diode widened from 1.2 to
+4.5 um (deck ``bias_dc.sp``, tt).
+
+Section 2 still reads Q2 of 2.00 at tt in the filter against 1.811 on its
+block deck, and falls slow at ss, 1.71 V, -40 C, where its IBP cascode leaves
+saturation. Section 3's Q falls to 5.20 at ff because section 2 delivers
+about 1.08 V there. Both are the next step.
