@@ -7,7 +7,7 @@ xfollower d in o o sky130_fd_pr__nfet_01v8 w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=3
 
 * drain current source, 2 units
 xswitchd railsource pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ header of the 2 drain units, drop under 10 mV
-xsourced middled pbias railsource vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 p units, about 50 uA into d
+xsourced middled pbias railsource vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 p units, about 44 uA into d
 xcascoded d pcas middled vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.60 as=11.60 pd=80.58 ps=80.58 $ half the unit density, so the source keeps its Vdsat at 85 C
 
 * feedback device

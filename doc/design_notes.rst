@@ -223,7 +223,9 @@ form M1's Vds is Vgs2 + Vgs1 - vin, and an nfet M2 at 48/0.5 um reaches an fT
 near 7 GHz, so its gate is about a third of C1.
 
 Decks ``sect3_ac.sp``, ``sect3_loop.sp``, ``sect3_hd3.sp`` and
-``sect3_supply.sp``, with the input at 1.25 V:
+``sect3_supply.sp``, with the input at 1.25 V and the cell's first
+capacitors (C1 9.44 um and C2 45.37 um square, before the whole-filter
+placement below):
 
 =============================================== ========== ========== ==========
 figure                                          tt         ss         ff
@@ -252,7 +254,8 @@ both when hot.
 Folded sections
 ~~~~~~~~~~~~~~~
 
-Decks ``sect1_ac.sp``, ``sect2_ac.sp``, ``sect1_loop.sp``, ``sect2_loop.sp``,
+These figures are of the first revision of both cells; section 2 was then
+rebuilt (see below). Decks ``sect1_ac.sp``, ``sect2_ac.sp``, ``sect1_loop.sp``, ``sect2_loop.sp``,
 ``sect1_hd3.sp``, ``sect2_hd3.sp`` and the power-down decks, with the chosen
 temperature slopes (k of 1.0 for nbias1, 0.9 for pbias1, 1.1 for nbias and
 1.0 for pbias):
