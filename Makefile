@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/pomelo.toml
 
-.PHONY: all filter cases signoff check crossings clean
+.PHONY: all filter cases layout signoff check crossings clean
 
 all: check
 
@@ -16,21 +16,21 @@ filter:
 cases:
 	bash tests/run_cases.sh
 
+# Draw section 3 and its picture
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/pomelo_sect3.py build/layout/pomelo_sect3.gds
+
 # Sign off every configuration
-signoff:
+signoff: layout
+	$(SIGNOFF) run signoff/pomelo_sect3.toml
 	$(SIGNOFF) run $(CONFIG)
 
 check: cases signoff
 
-# Run each block's shortest bench at the crossings, outside CI
-CROSSINGS := crossings/pomelo_crossings.toml
+# Run the whole filter's short benches at the crossings, outside CI
 crossings:
-	for corner in slow_cold fast_hot_low slow_low_cap fast_high_cap; do \
-	  for bench in trim loop wake; do \
-	    echo "crossings: $$bench at $$corner"; \
-	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
-	  done; \
-	done
+	bash crossings/run_crossings.sh
 
 clean:
 	rm -rf build spec

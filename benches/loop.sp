@@ -12,7 +12,11 @@ vloop_reference loop_reference_supply 0 1.8
 bloop_reference loop_reference_supply loop_iref i = 50u*(temper + 273.15)/300.15
 rloop_reference loop_reference_supply loop_iref 1meg
 cloop_reference loop_reference_supply loop_iref 0.5p
-xloop_bias vdd 0 loop_iref code4 code3 code2 code1 code0 pd loop_nbias loop_ncas loop_pbias loop_pcas loop_nbias1 loop_pbias1 loop_pd_n pomelo_bias
+xloop_bias vdd 0 loop_iref code4 code3 code2 code1 code0 pd loop_nbias loop_ncas loop_pbias loop_pcas loop_nbias1 loop_pbias1 loop_pd_n core_drive core_sense pomelo_bias_open
+
+* CTAT core of the copy broken between its drive and its amplifier gate
+vloop_core core_sense core_drive dc 0 ac 0
+iloop_core 0 core_sense dc 0 ac 0
 rloop_inp input_common loop_inp 100
 rloop_inn input_common loop_inn 100
 
@@ -29,8 +33,7 @@ vloop_s2 s2_cross_b s2_xa dc 0 ac 0
 iloop_s2 0 s2_cross_b dc 0 ac 0
 
 * section 3 with d of half a to the gate of its M2 broken
-xs3a vdd 0 s2_outp s3_outp s3_da s3_gate_a loop_nbias loop_ncas loop_pbias loop_pcas pd loop_pd_n pomelo_sect3_half
-xs3b vdd 0 s2_outn s3_outn s3_db s3_db loop_nbias loop_ncas loop_pbias loop_pcas pd loop_pd_n pomelo_sect3_half
+xs3 vdd 0 s2_outp s2_outn s3_outp s3_outn s3_da s3_db s3_gate_a s3_db loop_nbias loop_ncas loop_pbias loop_pcas pd loop_pd_n pomelo_sect3
 vloop_s3 s3_gate_a s3_da dc 0 ac 0
 iloop_s3 0 s3_gate_a dc 0 ac 0
 cloop_loadp s3_outp 0 250f
@@ -46,7 +49,9 @@ let section_response = (v(xdut.mid1p) - v(xdut.mid1n))/(v(vinp) - v(vinn))
 .include benches/include/section_fit.inc
 echo "f1_mhz = $&section_f0_mhz"
 echo "q1 = $&section_q"
-ac lin 40 1meg 250meg
+* Section 3's input current peaks near f3, because M1's drain d swings about
+* Q3 times its gate there, so section 2's own response is fitted below 210 MHz.
+ac lin 40 1meg 210meg
 let section_response = (v(xdut.mid2p) - v(xdut.mid2n))/(v(xdut.mid1p) - v(xdut.mid1n))
 .include benches/include/section_fit.inc
 echo "f2_mhz = $&section_f0_mhz"
@@ -89,6 +94,16 @@ set loop_receiver = s2_cross_b
 set ring2_value = $&ring_margin
 echo "ring2_db = $ring2_value"
 
+* loop of the bias core
+set loop_vsource = vloop_core
+set loop_isource = iloop_core
+set loop_driver = core_drive
+set loop_receiver = core_sense
+.include benches/include/loop_gain.inc
+.include benches/include/phase_margin.inc
+set core_value = $&margin_deg
+echo "core_crossover_mhz = $&margin_crossover_mhz"
+
 * report the smaller ring margin
 * Each ac run opens a new plot and hides the vectors of the last one, so the
 * figures are carried in variables.
@@ -98,5 +113,6 @@ let smaller_second = $ring2_value
 echo "pm_deg = $pm_value"
 echo "pf_margin_db = $&smaller"
 echo "q3 = $q3_value"
+echo "core_pm_deg = $core_value"
 .endc
 .end

@@ -9,7 +9,9 @@ xbias vdd vss iref code4 code3 code2 code1 code0 pd nbias ncas pbias pcas nbias1
 * temperature and code unlike those of sections 2 and 3.
 xsect1 vdd vss vinp vinn mid1p mid1n nbias1 ncas pbias1 pcas pd pd_n pomelo_sect1
 xsect2 vdd vss mid1p mid1n mid2p mid2n nbias ncas pbias pcas pd pd_n pomelo_sect2
-xsect3 vdd vss mid2p mid2n voutp voutn nbias ncas pbias pcas pd pd_n pomelo_sect3
+* Section 3 brings out each half's drain node and M2 gate, and they are
+* joined here, so that the loop bench can break its inner loop.
+xsect3 vdd vss mid2p mid2n voutp voutn sect3dp sect3dn sect3dp sect3dn nbias ncas pbias pcas pd pd_n pomelo_sect3
 
 * estimated wire load
 * Bias lines run the length of the macro, about 200 um of metal 2 each.

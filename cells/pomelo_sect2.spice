@@ -5,27 +5,30 @@
 * input follower
 xheader top pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ drop under 10 mV at 0.3 mA
 xfollower top in x x sky130_fd_pr__nfet_01v8 w=20 l=0.2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ near M2's gm/I, so m holds within 3 % over process
-xsink x nbias vss vss sky130_fd_pr__nfet_01v8 w=108 l=0.5 nf=27 ad=31.32 as=31.32 pd=231.66 ps=231.66 $ 27 units, IBN 0.68 mA
+xsink x nbias vss vss sky130_fd_pr__nfet_01v8 w=116 l=0.5 nf=29 ad=33.64 as=33.64 pd=248.82 ps=248.82 $ 29 units, IBN 0.74 mA; 11 units left for M1 keep the pbias to nbias drift from swinging I1
 
 * cross-coupled feedback
 * M2 runs at l=0.2 because at l=0.15 its gds is a third of gm1, carries
 * most of the damping and moves Q2 from 1.29 to 2.35 over process; at
 * l=0.2 gds is under 8 % of gm1 and m and n set Q2. A longer M2 lifts y
-* and pushes the IBP cascode into triode at cold, low supply.
+* and pushes the IBP source into triode at cold, low supply.
 xfeedback x cross y y sky130_fd_pr__pfet_01v8 w=320 l=0.2 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56 $ gm/I near 14, Vsg 0.91 V at tt
 
 * output source
-xswitch rail pd vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ 20 unit headers
-xsource middle pbias rail vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ 20 units, IBP 0.5 mA
-xcascode y pcas middle vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ holds IBP against vdd, Q2 follows IBP/IBN
+* The source has no cascode. A cascode on pcas needs about 0.35 V above y,
+* and y sits near 1.47 V at ss, 1.71 V and -40 C, where the cascode fell into
+* triode. The plain source needs only its Vdsat and the swing, and IBP moves
+* by about 10 % per volt of vdd - y instead.
+xswitch middle pd vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=52.2 as=52.2 pd=370.44 ps=370.44 $ 18 unit headers
+xsource y pbias middle vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=18 ad=52.2 as=52.2 pd=370.44 ps=370.44 $ 18 units, IBP 0.48 mA at tt
 
 * power-down clamps
 xclampy y pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on y
 xclampx x pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on x
 
 * filter capacitors
-xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=39.05 l=39.05 $ C1 3.0 pF, f2 placed against f1 and f3 in the whole filter
-xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 $ C2 4.0 pF, keeps Q 1.81 with C1
+xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=37.98 l=37.98 $ C1 2.8 pF, f2 placed against f1 and f3 in the whole filter
+xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=44.98 l=44.98 $ C2 4.0 pF, keeps Q 1.81 with C1
 
 * estimated wire load
 * The follower's isolated p-well is taken as 14 um by 6 um over deep n-well
@@ -34,7 +37,6 @@ cwellx x vdd 20f
 cwirex x vss 10f
 cwirey y vss 10f
 cwiretop top vss 2f
-cwirerail rail vss 5f
 cwiremiddle middle vss 5f
 .ends pomelo_sect2_half
 

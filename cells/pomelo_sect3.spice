@@ -3,7 +3,7 @@
 .subckt pomelo_sect3_half vdd vss in o d gate nbias ncas pbias pcas pd pd_n
 
 * input follower
-xfollower d in o o sky130_fd_pr__nfet_01v8 w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short, so its transit lag stays small against 1/Q
+xfollower d in o o sky130_fd_pr__nfet_01v8 w=40 l=0.35 nf=10 ad=11.60 as=11.60 pd=80.58 ps=80.58 $ short, so its transit lag stays small against 1/Q; wide, so o sits high enough for M2 at ff and gm1 outweighs M2's gds
 
 * drain current source, 2 units
 xswitchd railsource pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ header of the 2 drain units, drop under 10 mV
@@ -13,7 +13,7 @@ xcascoded d pcas middled vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.60 as
 * feedback device
 * M2 is an nfet to vss, so d sits one Vgs above vss and M1 gains headroom
 * as the input common mode falls at the fast corner and rises at the slow one.
-xfeedback o gate vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ fT near 7 GHz, so its gate is a third of C1
+xfeedback o gate vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ short, so its Vdsat leaves o room at ff, its Vgs lifts d at ss and its gate stays near a fifth of C1
 
 * output current source, 40 units
 xswitcho railoutput pd vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=116.00 as=116.00 pd=800.58 ps=800.58 $ header of the 40 output units, drop under 10 mV
@@ -26,21 +26,106 @@ xclampm middled pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xclampo o pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on o, pulls o to vss in power-down
 
 * filter capacitors
-xc1 d vss sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32 $ C1 0.21 pF, with M2 gate a third, f3 placed against f1 and f2 in the whole filter
-xc2 o vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5 $ C2 4.7 pF, keeps Q 6.51 with C1
+* C1 and C2 are arrays of one matched MIM unit of 5.4 um, so that their ratio,
+* which sets Q, holds over the capacitor corners. The units are sized against
+* the wiring of the drawn cell, about 45 fF on d and 350 fF on o.
+xc1_1 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C1 4 units, 0.25 pF, f3 placed against f1 and f2 in the whole filter
+xc1_2 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1_3 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1_4 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_1 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C2 87 units, 5.4 pF, Q near 6.7 at tt so that ff keeps its margin
+xc2_2 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_3 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_4 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_5 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_6 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_7 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_8 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_9 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_10 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_11 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_12 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_13 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_14 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_15 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_16 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_17 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_18 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_19 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_20 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_21 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_22 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_23 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_24 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_25 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_26 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_27 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_28 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_29 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_30 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_31 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_32 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_33 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_34 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_35 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_36 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_37 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_38 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_39 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_40 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_41 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_42 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_43 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_44 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_45 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_46 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_47 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_48 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_49 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_50 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_51 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_52 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_53 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_54 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_55 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_56 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_57 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_58 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_59 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_60 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_61 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_62 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_63 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_64 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_65 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_66 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_67 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_68 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_69 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_70 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_71 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_72 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_73 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_74 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_75 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_76 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_77 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_78 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_79 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_80 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_81 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_82 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_83 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_84 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_85 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_86 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_87 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 
-* estimated wire and well loads
-* The follower's isolated p-well over deep n-well loads o. Its 81 um2 and
-* 36 um of edge at about 1.3 V of reverse bias give near 30 fF.
-cwired d vss 5f
-cwireo o vss 8f
-cwellp o vss 30f
-cwiregate gate vss 2f
-cwiremiddled middled vss 2f
-cwiremiddleo middleo vss 6f
 .ends pomelo_sect3_half
 
-.subckt pomelo_sect3 vdd vss inp inn outp outn nbias ncas pbias pcas pd pd_n
-xhalfp vdd vss inp outp dp dp nbias ncas pbias pcas pd pd_n pomelo_sect3_half
-xhalfn vdd vss inn outn dn dn nbias ncas pbias pcas pd pd_n pomelo_sect3_half
+* Each half's drain node d and its M2 gate are separate ports, joined by the
+* level above, so that a bench can open the inner loop of the drawn cell.
+.subckt pomelo_sect3 vdd vss inp inn outp outn dp dn gatep gaten nbias ncas pbias pcas pd pd_n
+xhalfp vdd vss inp outp dp gatep nbias ncas pbias pcas pd pd_n pomelo_sect3_half
+xhalfn vdd vss inn outn dn gaten nbias ncas pbias pcas pd pd_n pomelo_sect3_half
 .ends pomelo_sect3

@@ -29,7 +29,7 @@ rinp sourcep inp 100
 rinn sourcen inn 100
 
 * section 3 with its output load
-xsect3 vdd3 0 inp inn outp outn nbias ncas pbias pcas pd pd_n pomelo_sect3
+xsect3 vdd3 0 inp inn outp outn dp dn dp dn nbias ncas pbias pcas pd pd_n pomelo_sect3
 cloadp outp 0 250f
 cloadn outn 0 250f
 
@@ -69,7 +69,7 @@ foreach supply 1.71 1.8 1.89
       op
       let idd_ma = -i(vsect3)*1e3
       let o_v = v(outp)
-      let d_v = v(xsect3.dp)
+      let d_v = v(dp)
       let m1_margin = d_v - o_v - @m.xsect3.xhalfp.xfollower.msky130_fd_pr__nfet_01v8[vdsat]
       let m2_margin = o_v - @m.xsect3.xhalfp.xfeedback.msky130_fd_pr__nfet_01v8[vdsat]
       let gm2_over_gds1 = @m.xsect3.xhalfp.xfeedback.msky130_fd_pr__nfet_01v8[gm]/@m.xsect3.xhalfp.xfollower.msky130_fd_pr__nfet_01v8[gds]

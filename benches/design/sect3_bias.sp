@@ -29,7 +29,7 @@ rinp sourcep inp 100
 rinn sourcen inn 100
 
 * section 3 with its output load
-xsect3 vdd3 0 inp inn outp outn nbias ncas pbias pcas pd pd_n pomelo_sect3
+xsect3 vdd3 0 inp inn outp outn dp dn dp dn nbias ncas pbias pcas pd pd_n pomelo_sect3
 cloadp outp 0 250f
 cloadn outn 0 250f
 

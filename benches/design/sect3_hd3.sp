@@ -30,7 +30,7 @@ rinp sourcep inp 100
 rinn sourcen inn 100
 
 * section 3 with its output load
-xsect3 vdd3 0 inp inn outp outn nbias ncas pbias pcas pd pd_n pomelo_sect3
+xsect3 vdd3 0 inp inn outp outn dp dn dp dn nbias ncas pbias pcas pd pd_n pomelo_sect3
 cloadp outp 0 250f
 cloadn outn 0 250f
 
@@ -77,10 +77,10 @@ foreach index 1 2 3
 
   * run the tone to steady state and keep the last four periods
   tran 20p 150n 100n
-  let swing_follower = min(v(xsect3.dp) - v(outp), v(xsect3.dn) - v(outn))
+  let swing_follower = min(v(dp) - v(outp), v(dn) - v(outn))
   let swing_feedback = min(v(outp), v(outn))
   let swing_sourced = min(v(xsect3.xhalfp.railsource) - v(xsect3.xhalfp.middled), v(xsect3.xhalfn.railsource) - v(xsect3.xhalfn.middled))
-  let swing_cascoded = min(v(xsect3.xhalfp.middled) - v(xsect3.dp), v(xsect3.xhalfn.middled) - v(xsect3.dn))
+  let swing_cascoded = min(v(xsect3.xhalfp.middled) - v(dp), v(xsect3.xhalfn.middled) - v(dn))
   let swing_sourceo = min(v(xsect3.xhalfp.railoutput) - v(xsect3.xhalfp.middleo), v(xsect3.xhalfn.railoutput) - v(xsect3.xhalfn.middleo))
   let swing_cascodeo = min(v(xsect3.xhalfp.middleo) - v(outp), v(xsect3.xhalfn.middleo) - v(outn))
   let peak_follower = vecmin(swing_follower) - $vdsat_list[1]

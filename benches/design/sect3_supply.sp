@@ -35,7 +35,7 @@ rinp sourcep inp 100
 rinn sourcen inn 100
 
 * section 3 with its output load
-xsect3 vdd3 0 inp inn outp outn nbias ncas pbias pcas pd pd_n pomelo_sect3
+xsect3 vdd3 0 inp inn outp outn dp dn dp dn nbias ncas pbias pcas pd pd_n pomelo_sect3
 cloadp outp 0 250f
 cloadn outn 0 250f
 
@@ -58,7 +58,7 @@ foreach index 1 2
   meas tran powerdown_a avg idd from=250n to=300n
   let active_ma = active_a*1e3
   let powerdown_ua = powerdown_a*1e6
-  meas tran d_end find v(xsect3.dp) at=300n
+  meas tran d_end find v(dp) at=300n
   meas tran o_end find v(outp) at=300n
   meas tran middled_end find v(xsect3.xhalfp.middled) at=300n
   meas tran middleo_end find v(xsect3.xhalfp.middleo) at=300n
