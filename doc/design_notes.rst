@@ -489,3 +489,324 @@ Section 2 still reads Q2 of 2.00 at tt in the filter against 1.811 on its
 block deck, and falls slow at ss, 1.71 V, -40 C, where its IBP cascode leaves
 saturation. Section 3's Q falls to 5.20 at ff because section 2 delivers
 about 1.08 V there. Both are the next step.
+
+Third cut
+---------
+
+The third cut closes the level plan at ss, 1.71 V, -40 C and at ff, 1.89 V,
+85 C, draws section 3 and runs every locked row with section 3 extracted.
+Unless a line names another run, the whole-filter figures here come from
+``signoff sim signoff/pomelo.toml BENCH --corner C`` on the cells of commit
+fcd02aa, and the sign-off figures are in the README.
+
+Level plan at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DC levels on the hd3 bench before the change (second cut) and after, in V:
+
+==================== ============= ============= =============
+node                 ss            tt            ff
+==================== ============= ============= =============
+sect2 y, second cut  1.491         1.296         1.072
+sect3 o, second cut  0.716         0.574         0.402
+sect2 y, third cut   1.477         1.267         1.044
+sect3 o, third cut   0.754         0.604         0.437
+sect3 d, third cut   0.978         0.967         0.943
+==================== ============= ============= =============
+
+The chain rises by Vsg(M2) - Vgs(M1) in each folded section. Single-device
+reads at ss, -40 C against ff, 85 C give a pfet Vsg spread of 0.33 to 0.42 V
+at 0.15 um and 0.25 to 0.33 V at 0.2 um, and an nfet Vgs spread of 0.10 to
+0.17 V, so section 2's output spreads by about 0.4 V over the corners
+whatever the sizes. Every pfet with a low enough Vsg at ss has that spread, so
+closing 1.30 V at ss would leave section 2's output near 0.81 to 0.95 V at
+ff. The cut therefore makes each stage tolerate the spread rather than
+narrow it:
+
+- Section 2's IBP source has no cascode. With pcas fixed by the bias block, a
+  cascoded stack needs about 0.35 V plus the swing above y whatever the
+  cascode's width. The plain source needs its Vdsat and the swing, and keeps
+  0.164 V at the ss signal peak. IBP now moves by about 10 % per volt of
+  vdd - y, which the retune absorbs. The header and the source still give
+  two off devices in power-down (0.0008 uA in that branch at ff).
+- Section 2 has 29 sink and 18 source units (27 and 20 before). M1 carries
+  IBN - IBP, so a drift of the n line against the p line is multiplied by
+  IBN/I1. The bias block's n and p unit copies move by -2.9 % and +2.5 % from
+  ss to ff (27 C, code 16), so f1 and f2 moved 4 to 8 % while f3 moved 2 %.
+  The new counts take IBN/I1 from 3.9 to 2.6 and the ss ripple from 2.14 to
+  1.39 dB.
+- Section 3's M1 is 40/0.35 um (16/0.35 before), which raises o by about
+  0.05 V and gm1 against M2's gds. M2 is 24/0.25 um (48/0.5 before), whose
+  smaller Vdsat leaves o room at ff and whose larger Vgs lifts d at ss.
+- Every capacitor was retuned inside the whole filter at tt, code 16, for
+  f1 100.5 MHz, Q1 0.68, f2 194.8 MHz, Q2 1.81 and f3 256.5 MHz.
+
+Trials on the way, each retuned, with ripple and Q3 at ss, tt and ff:
+
+=========================================== ================ ================
+change                                      ripple (dB)      Q3
+=========================================== ================ ================
+no IBP cascode, section 3 M1 32/0.35        2.85/0.68/1.09   5.95/6.51/6.05
+and section 2 M1 10/0.2, section 3 M1 64    2.60/1.04/1.40   6.05/6.50/6.14
+no cascode, section 3 M2 24/0.25            2.14/0.66/0.56   6.36/6.52/6.14
+and section 2 sink 29 units                 1.75/0.61/0.51   6.45/6.51/6.01
+and section 2 IBP 18 units                  1.26/0.54/0.42   6.55/6.51/5.84
+and section 3 M1 40/0.35 (kept)             1.39/0.63/0.43   6.48/6.51/5.98
+=========================================== ================ ================
+
+A denser section 2 M1 (10/0.2) took section 2's response so far from a
+biquad (fit error 25 to 43 %) that it was dropped.
+
+HD3 attempts
+~~~~~~~~~~~~
+
+The level plan costs HD3 at tt and ff. Most of it is section 2's own third
+harmonic, -49 dBc at its output at tt against -59.6 dBc at section 1's
+output. Section 2's M2 runs near weak inversion with a signal current near
+30 % of IBP, and a denser M2 raises y into the IBP source's limit at ss. At
+ss the shares of sections 1 and 2 partly cancel, which is why ss passes.
+Whole-filter hd3 bench, 400 mVpp at 80 MHz, in dBc:
+
+======================================================= ====== ====== ======
+attempt                                                 ss     tt     ff
+======================================================= ====== ====== ======
+second cut (section 2 with its cascode, 27 and 20)      -47.2  -40.2  -39.1
+third cut as kept, section 3 schematic                  -48.4  -35.1  -36.9
+third cut as kept, section 3 extracted                  -57.5  -34.6  -37.1
+1: retuned so that tt trims at code 19 (9 % more        -44.8  -36.5  -37.8
+current); ss then needs code 28 and its ripple is
+1.61 dB
+2: section 2 M1 14/0.2 (denser); Q3 at ff falls to      -42.6  -36.4  -39.0
+5.77
+======================================================= ====== ====== ======
+
+Three more attempts on section 2, each retuned inside the whole filter to
+f2 190.6 MHz and Q2 1.80 at tt, code 16, with section 3 extracted (whole-filter
+hd3 bench on a configuration copy that points at the trial cells):
+
+======================================================= ====== ====== ======
+attempt                                                 ss     tt     ff
+======================================================= ====== ====== ======
+3: 20 IBP and 32 sink units, same devices; section 2    -52.3  -35.2
+draws about 1.64 mA, over its 1.5 mA budget
+4: M1 26/0.2 with 14 units of its own current           ..     -32.0
+5: M1 14/0.2 and M2 220/0.2 (m from 1.50 to 2.11)       -46.3  -36.2  -39.6
+======================================================= ====== ====== ======
+
+Attempt 3 shows that current alone barely moves M2's gm/I (13.8 to 13.6 for
+11 % more current). Attempt 4 lowered m, so the retune raised C2 by 27 % and
+M2's signal current with it. Attempt 5 raises m and lowers M2's gm/I to 12.9,
+which cuts C2 by 9.5 %, and keeps section 3's Q at ff (6.06) because M2's
+higher Vsg cancels the narrower M1's drop in level. It was read on trim,
+ripple and q3 at the three corners and on the loop bench at tt (ring margin
+5.66 dB), but not on the mismatch run, wake or supply, so it is not in the
+cells. Closing tt needs about 3.8 dB more: M2's gm/I near 10, which lifts
+section 2's output into the IBP source's limit at ss, or m well above 2.1,
+which moves section 2 toward its oscillation bound.
+
+The second cut met the row at tt only because the triode IBP cascode at ss
+was not yet mended. No attempt holds HD3 and the level plan together, so the
+row stays pending with the kept design's figure.
+Analysis: a section's HD3 falls with its devices' gm/I times their signal
+swing, and the level plan at ss caps the Vsg of section 2's M2 and so its
+density. What is left is current (attempt 1, about 1.4 dB for 9 %, bought
+with the ss trim range) or a section 2 whose output does not carry M2's
+Vsg (a different topology).
+
+Bias block supply sensitivity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Decks ``bias_dc.sp``, ``bias_wake.sp`` and ``bias_core_loop.sp``, code 16,
+at tt, ss and ff and -40, 27 and 85 C. The line currents moved by up to
+1.05 % from 1.71 to 1.89 V (pbias1, ss, -40 C). Reading each branch against
+supply gave four paths:
+
+- The CTAT replica's drain sat 2 mV above its source at -40 C, so the copy
+  ran in triode and the CTAT current moved 5.6 % at tt. Fix: the CTAT diode
+  units close through an nfet follower (``pomelo_bias_mirror``) with a
+  0.5 pF MIM bypass, which holds the copy at the drive level.
+- The PTAT feed units sit at about 0.13 V of Vds, where 1 mV costs 0.23 %.
+  Fix: the p shares get a rail of their own with a second cascode, whose gate
+  comes from its own diode level because ncas dips to 0.80 V during wake.
+- The ncas sources were uncascoded. Fix: a pfet cascode on pcas.
+- The pbias bank cascode is short of headroom at 1.71 V, which is what still
+  moves pbias at code 31.
+
+Result: 0.466 % at worst at code 16 (pbias, ss, 85 C), against 0.5 %. The
+line currents at codes 0, 16 and 31 stay within 0.13 % of the second cut,
+the temperature slopes within 0.27 %, the core loop margin is 50.6, 52.0 and
+52.0 degrees and the new mirror loop's 55.9, 59.1 and 59.9 degrees (tt, ss,
+ff), and the block draws 273.7 uA at tt. At code 31, pbias still moves by
+1.44 % at ss, 85 C, and some lines wake later than before (pbias 82 ns
+against 71 ns at ss), all within 90 ns.
+
+Design failures met on the way: the mirror loop had 1 to 6 degrees of margin
+without its bypass; the follower's drain on the core rail moved every line by
+0.2 %; the new rail at full current moved ncas by +12 mV and pcas by -16 mV
+(the current is now split between the two rails); the second cascode gated
+on ncas starved during wake; its level taken from the ncas rail drew 5 uA
+in power-down; a single short follower switch leaked 64 nA.
+
+Section 3 drawn
+~~~~~~~~~~~~~~~
+
+``layout/pomelo_sect3.py`` draws the cell with klayout.db from a table of
+device sizes and capacitor units at its top. The output and drain sources
+and M2 sit in A B B A rows, each half's M1 in its own p-well over deep n-well
+with a p-tap ring on o, and C1 and C2 in one array of matched MIM units with
+dummies in the first and last columns. ``signoff run
+signoff/pomelo_sect3.toml`` passes DRC in the kit's KLayout deck and in
+Magic, LVS with netgen, and the extraction.
+
+Extracted wire per half (tt): about 48 fF on d with its gate line, 352 fF
+on o (177 fF to vss, 73 fF to the output cascode's source). The isolated
+p-well adds only its area overlap, about 13 fF. C1 and C2 were therefore
+resized in units of 5.4 um, four for C1 and 87 for C2, so that f3 sits where
+the schematic put it. Q3 is tuned near 6.7 at tt rather than 6.51: section 3
+alone, trimmed on its own f0, loses about 12 % of Q from tt to ff (o sits low
+at ff, so M2's gds takes a larger share), and the higher centre keeps ff
+inside the row.
+
+Section 3 alone (``benches/sect3.sp``, extracted, trimmed on its own f0 at
+27 C and 1.8 V and held at the corner, input at section 2's output common
+mode):
+
+======== ===== ========= ====== ==========
+corner   code  f3 (MHz)  Q3     margin
+======== ===== ========= ====== ==========
+tt       16    254.8     6.73   7.9 deg
+ss       25    252.0     6.76   7.9 deg
+ff       10    255.9     5.94   9.0 deg
+======== ===== ========= ====== ==========
+
+Design failures met in the drawing:
+
+- Magic's latch-up rule failed in 167 places, p diffusion more than 15 um from
+  an n-tap. Fix: tap straps across the p region between rows.
+- Gate contacts sat 0.22 um from p diffusion against 0.235 um in 852 places.
+  Fix: contacts lifted to 0.27 um.
+- The first drawing loaded d with 55 fF (28.7 fF between the halves), which
+  moved f3 by -6.1 % and Q by -3.8 %. Fix: C1 placed next to the trunks,
+  shorter and reordered d lines, now about 48 fF with 1.9 fF between halves.
+- A reshaped array shorted vss to C1. Fix: the plate tie moved to a free gap.
+- A flat extracted netlist has no half instance, so no bench could open the
+  inner loop. Fix: d and M2's gate are separate ports of pomelo_sect3
+  (dp, dn, gatep, gaten), joined in pomelo_lpf, and the loop bench breaks
+  one pair.
+- The first row on section 3 alone held the code at 16 and read Q 7.40 at ss,
+  -40 C, where the filter trims section 3 to code 23 to 30. Fix: the bench
+  searches the code on section 3's own f0, as the product is trimmed.
+
+Whole filter with section 3 extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Loop bench, each section fitted inside the trimmed filter (f0 in MHz):
+
+======== ===== ============ ============ ============ ========= =========
+corner   code  f1 / Q1      f2 / Q2      f3 / Q3      ring 2    margin 3
+======== ===== ============ ============ ============ ========= =========
+tt       16    100.8/0.680  190.6/1.80   254.8/6.73   5.86 dB   7.9 deg
+ss       25    97.9/0.701   188.3/1.87   252.0/6.78   5.46 dB   8.0 deg
+ff       9     107.5/0.650  192.9/1.58   251.0/6.05   6.89 dB   8.8 deg
+======== ===== ============ ============ ============ ========= =========
+
+The bias core loop, read on the loop bench's own copy of the bias block,
+has 51.8, 54.6 and 52.3 degrees of margin at tt, ss and ff.
+
+The loop bench first aborted on section 2's fit (error near 10 %, above the
+5 % at which the fit refuses). Cause: section 3's input current peaks near
+f3, because M1's drain swings about Q3 times its gate there, and the misfit
+grows with Q3 (1.4 % at Q3 4.2, 12.4 % at 6.51). Fix: section 2 is fitted
+from 1 to 210 MHz.
+
+Design decks without the kit's start-up file
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A design deck run with plain ngspice read levels and codes unlike the
+sign-off (ss code 23 against 31 for the same cells). Cause: the kit's
+start-up file sets ``ngbehavior=hsa``, which the sign-off writes and a bare
+run did not have, and it changes how the models take nf against w. Fix:
+``benches/design/.spiceinit`` sets it for every design deck. Which block-deck
+figures of the earlier cuts were taken without it was not traced, so treat
+them as rankings; the whole-filter figures all come from the sign-off and
+were not affected.
+
+Tracking over code and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deck ``benches/design/tracking.sp`` (tt, 1.8 V, code held, each section fitted
+inside the filter; section 3 is the schematic without its drawn wiring, so f3
+reads about 3 % above the drawn filter). f0 in MHz and Q:
+
+====== ====== ============ ============ ============
+temp   code   f1 / Q1      f2 / Q2      f3 / Q3
+====== ====== ============ ============ ============
+-40 C  3      75.2/0.682   128.9/1.61   195.4/6.85
+-40 C  14     96.9/0.682   179.3/1.71   256.9/6.90
+-40 C  28     120.7/0.679  233.9/1.88   322.7/6.63
+27 C   3      75.8/0.682   130.5/1.67   202.6/7.00
+27 C   14     97.1/0.680   181.4/1.78   261.8/6.63
+27 C   28     121.8/0.677  235.8/1.96   324.3/6.16
+85 C   3      78.7/0.680   134.6/1.65   201.7/6.50
+85 C   14     101.2/0.676  187.3/1.73   256.6/5.84
+85 C   28     128.8/0.669  244.2/1.88   313.4/5.21
+====== ====== ============ ============ ============
+
+Sections 1 and 3 move alike over the code (x1.607 and x1.601 from code 3 to
+28 at 27 C), but section 2 moves x1.807, so f2/f1 runs from 1.72 to 1.94
+over the whole range (1.80 to 1.90 over the codes the corners trim to, 9 to
+25). Section 2's M1 carries IBN - IBP, whose share grows with the code
+faster than a unit does. Over temperature at code 14, f1 moves -0.2 % and
++4.2 % from 27 C, f2 -1.2 % and +3.2 %, f3 -1.9 % and -2.0 %, so section 1
+runs 6 % ahead of section 3 at 85 C. Q3 falls with temperature and with the
+code (6.90 to 5.84 at code 14, down to 5.21 at code 28 and 85 C), because
+o sits lower and M2's gds takes a larger share. Both drifts stay open: the
+ripple and bandwidth rows hold at the corners, but the relative f0 is not
+within the 1 % the ripple budget allows.
+
+Bandwidth exponent
+~~~~~~~~~~~~~~~~~~
+
+Deck ``benches/design/bandwidth_exponent.sp`` (tt, 1.8 V, 27 C, code 16, the
+bench's 50 uA PTAT reference moved by -20 to +20 uA; section 3 without its
+drawn wiring):
+
+============= ====== ====== ====== ====== ======
+iref (uA)     30     40     50     60     70
+============= ====== ====== ====== ====== ======
+bw (MHz)      198.7  237.9  272.5  303.6  332.1
+============= ====== ====== ====== ====== ======
+
+The exponent is 0.61 over 30 to 70 uA and 0.60 about 50 uA. A code step
+moves the unit current by 1/(K0 + code), 2.9 % at code 16 on the shared
+lines, so the bandwidth step is about 1.8 %, within the 2 % budget. The
+codes found at the corners (9, 16 and 25) leave 6 codes of room at the
+bottom and 3 at the top.
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` on the cells of the third cut, section 3 extracted
+(configuration ``crossings/pomelo_crossings.toml``; the trim, loop and wake
+benches of the whole filter, each after the production search at its
+process, 27 C and 1.8 V). Figures are printed only; no row gates them.
+
+============== ===== ======== ============ ============ ============ ======= =======
+crossing       code  bw MHz   f1 / Q1      f2 / Q2      f3 / Q3      ring 2  wake
+============== ===== ======== ============ ============ ============ ======= =======
+slow_cold      25    260.6    97.9/0.701   188.3/1.87   252.0/6.78   5.46    109.5
+fast_hot_low   9     258.4    106.2/0.649  193.0/1.54   249.0/5.89   7.12    105.0
+slow_low_cap   12    262.4    100.1/0.703  180.6/1.88   258.2/6.72   5.60    115.2
+fast_high_cap  20    263.3    104.5/0.650  200.2/1.70   249.4/6.64   6.20    110.0
+============== ===== ======== ============ ============ ============ ======= =======
+
+slow_cold is ss, 1.71 V, -40 C with high MIM; fast_hot_low is ff at 1.71 V
+and 85 C with low MIM; slow_low_cap is ss at 1.8 V and 27 C with low MIM;
+fast_high_cap is ff at 1.8 V and 27 C with high MIM. Every block works at
+every crossing and every figure stays within the limits its row holds at the
+sign-off corners. Two sit close: Q3 reads 5.89 at fast_hot_low against the
+5.86 of the q3 row, because o sits lowest there, and f3/f2 moves from 1.25
+(fast_high_cap) to 1.43 (slow_low_cap), because M2's gate, about a fifth of
+C1, does not follow the MIM corner. Section 3's inner margin stays at 7.9 to
+9.0 degrees and the bias core's at 51.1 to 54.6 degrees. The ac bench, and so the
+ripple, was not run at the crossings.

@@ -1,13 +1,12 @@
 Pomelo design review
 ====================
 
-The plan was read against the specification by reviewers with no part in it,
-who worked concrete cases through it by hand and reported each fault with its
-failing case. The first cut was then run at ss, tt and ff and read again. This
-table keeps every finding, the fix taken into the design and what now covers
-it. A finding marked open has no row, test or run that shows it closed yet;
-its row stands in ``signoff/pending``. Figures named here are from ``signoff run`` on
-the working tree of commit 2ab17fc.
+The findings come from the Pomelo design review, which read the plan against
+the specification with concrete failing cases and then read the first cut's
+runs at ss, tt and ff. This table keeps every finding, the fix taken into the
+design and what now covers it. A finding marked open has no row, test or run
+that shows it closed yet, and its row stands in ``signoff/pending``. Figures
+named here are from the sign-off run on commit fcd02aa (see the README).
 
 Findings on the plan
 --------------------
@@ -25,12 +24,12 @@ Findings on the plan
      - With the conductance gd at node d, Q3 is at most 0.5 sqrt(gm2/gd), 2.2 to 3.5 with plain devices, so the bandwidth falls to about 216 MHz.
      - high
      - M4 cascoded, M1 long, gm2/gd of 500 or more
-     - rows q3_section and stability_highq; met at tt and ss, q3_section open at ff
+     - rows q3_section and stability_highq, met at every corner with section 3 extracted
    * - R2
      - At ss, 1.71 V, -40 C section 3's input reaches 1.35 to 1.47 V and d - o is 0.06 to 0.19 V against the 0.24 V M1 needs.
      - high
      - level plan sized as one set at ss, denser followers in sections 2 and 3
-     - hd3 bench headroom figures at every corner (open)
+     - hd3 bench headroom figures at every corner; section 3's M1 keeps 0.15 V at the ss peak
    * - R3
      - Section shares of HD3 referred to the input sum to -32 to -37 dBc at the output.
      - high
@@ -40,12 +39,12 @@ Findings on the plan
      - At the linearity's inversion level bandwidth goes as I^0.51, so the DAC spans -16 to +14 % and the search rails at ss.
      - high
      - exponent measured first, K0 and groups set from it, last step compares c and c+1, warning on a rail
-     - trim bench at every corner, row trim_code (open)
+     - row trim_code, met (codes 9, 16 and 25); exponent 0.61 in the design notes
    * - R5
      - At PTAT current f0 rises about 5 % at -40 C and m drifts 5 to 11 %.
      - high
      - gm swept over temperature first, each line shaped with its own slope
-     - rows bandwidth and ripple (open)
+     - rows bandwidth and ripple, met at every corner
    * - R6
      - Branches cut by one leaky device leak up to 3 uA at ff, 85 C.
      - high
@@ -59,13 +58,13 @@ Findings on the plan
    * - R8
      - M1 carries IBN - IBP, so 2 % of ratio error moves Q2 by 2.8 to 7.6 %.
      - medium
-     - cascoded IBP sources, matched mirrors
-     - rows ripple and ripple_mismatch (open)
+     - matched mirrors, IBN/I1 lowered to 2.6 in section 2
+     - row ripple, met; row ripple_mismatch open (4 of 30 samples above 1.5 dB)
    * - R9
      - A long-channel sink puts 15 pF on nbias, which takes 92 ns to charge.
      - medium
      - at most 10 pF a line, charged by 0.15 mA or more
-     - row wake, met at every corner (113 to 136 ns)
+     - row wake, met at every corner (100 to 113 ns)
    * - R10
      - The noise estimate left out the lift of later sections and the sinks' own noise.
      - low
@@ -88,22 +87,22 @@ Findings on the first cut
      - Section 3's M1 in triode (d 22 mV above o at ss), Q3 1.52 at tt, trim railed at code 31.
      - high
      - M2 sized from its fT, level plan closed at ss
-     - rows q3_section and stability_highq; met at tt and ss, q3_section open at ff
+     - rows q3_section and stability_highq, met at every corner
    * - R12
      - Sections drift apart with temperature; with the code held the bandwidth runs 153 to 327 MHz at tt.
      - high
      - section 1 on its own line pair, matched drift
-     - row bandwidth at its twelve conditions (open)
+     - row bandwidth at its twelve conditions, met (258.4 to 264.7 MHz); relative f0 over code and temperature open (tracking)
    * - R13
      - Codes 0 and 31 give 189 and 257 MHz at tt.
      - high
      - exponent measured on the working filter, code landed within 3 to 28
-     - row trim_code (open)
+     - row trim_code, met
    * - R14
      - Section 2 crosses its oscillation bound at ss (-0.60 dB).
      - high
      - mid-range code, IBP stack headroom at ss
-     - row stability_folded, met at every corner (5.02 dB or more)
+     - row stability_folded, met at every corner (5.46 dB or more)
    * - R15
      - Power-down current 1.43 uA at ff, 85 C.
      - medium
@@ -113,7 +112,7 @@ Findings on the first cut
      - The CTAT core loop has no shown margin or start-up, and its triode resistor's gate on vdd moves its share with supply.
      - medium
      - loop margin shown at every corner, gate from a supply-independent level
-     - block deck bias_core_loop.sp only; not yet a row (open)
+     - row bias_core_margin, met (51.8 to 54.6 degrees on the loop bench's copy); supply sensitivity open at code 31 (bias_supply)
    * - R17
      - The bias cell was the output of a script.
      - low
@@ -123,22 +122,22 @@ Findings on the first cut
      - The isolated p-wells of the followers are missing from the schematics.
      - medium
      - junction estimate in each wire-load group
-     - reading of the cells; section 3's extracted rows once drawn (open)
+     - reading of the cells; section 3 drawn with its p-wells and extracted
    * - R19
      - A pole at 12 f0 leaves 4.1 degrees of margin but lifts Q3 to 14.2 while every other row passes.
      - high
      - Q tuned with every pole in place, q3 held as a row
-     - row q3_section; met at tt and ss, open at ff
+     - row q3_section, met at every corner
    * - R20
      - M2's gate is Q f0/fT2 of C1, 60 to 155 % at ss with a low fT.
      - high
      - M2 sized from its fT, short channel
-     - row q3_section; crossings run (open)
+     - row q3_section; crossings run
    * - R21
      - Section 1 in weak inversion and sections 2 and 3 in strong inversion move apart by 6.4 % at code 28 and 85 C.
      - high
      - section 1 on its own nbias and pbias pair with its own slope and fixed units
-     - row ripple at every corner; relative f0 in the design notes (open)
+     - row ripple, met; relative f0 in the design notes, still 6 % apart at 85 C (open, tracking)
    * - R22
      - A section's HD3 read at its own output misses the 13.6 dB lift of the later sections at 240 MHz.
      - high
@@ -163,7 +162,7 @@ Findings on the first cut
      - A pfet at gm/I of 6 needs 1.15 to 1.25 V of Vsg at ss and puts section 3's M1 in triode again.
      - high
      - gm/I per device, level table closed with the real Vsg of every M2
-     - hd3 bench headroom figures at ss (open)
+     - hd3 bench headroom figures at ss; row hd3 open
    * - R27
      - With one M1 width the HD3 row is at risk at tt as well as at ss.
      - high
@@ -196,4 +195,4 @@ Cases of the second reading
      - Temperature shaping added after one shared DAC keeps its CTAT share fixed while the code moves the rest, so IBP/IBN moves 2.8 % at code 0 and Q2 up to 11 %.
      - high
      - PTAT and CTAT mixed ahead of the DAC for each line, each mix scaled by its own matched bank on the same code
-     - row ripple at every corner (open)
+     - row ripple at every corner, met

@@ -8,8 +8,10 @@ follower in its mirror form, with an nfet feedback device from the output to
 vss. One bias block mirrors a 50 uA PTAT reference through matched 5-bit
 current DAC banks, with its own temperature slope on each line and its own
 line pair for section 1, so a single code trims the bandwidth once at test.
-The filter works on the schematic at typical. The slow and fast corners and
-most rows are still open (see `signoff/pending`).
+Section 3 is drawn, and every row runs with its extracted netlist. The
+filter meets its bandwidth, ripple, trim range, stability and wake rows at
+ss, tt and ff. HD3, the mismatch run of the ripple and the model rows are
+still open (see `signoff/pending`).
 
 ```
               iref   code[4:0]   pd
@@ -38,52 +40,85 @@ most rows are still open (see `signoff/pending`).
 
 ## Results
 
-Every figure below is from the schematic, from `signoff run
-signoff/pomelo.toml` on the working tree of commit 2ab17fc, at tt (1.8 V,
-27 C), ss (1.71 V, -40 C, high MIM) and ff (1.89 V, 85 C, low MIM). Each
-bench first runs the production search at its process, 27 C and 1.8 V, then
-holds the code. Rows that are not met are listed in `signoff/pending`.
+Every figure below is from `signoff run signoff/pomelo.toml` on the cells of
+commit fcd02aa, except HD3 and the supply currents, which come from
+`signoff sim` of the hd3 and supply benches on that commit, after those two
+benches were mended for section 3's split ports. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high MIM) and ff
+(1.89 V, 85 C, low MIM). Section 3 is simulated from the netlist that Magic
+extracts from its layout, and the bias block and sections 1 and 2 from their
+schematics. Each bench first runs the production search at its process,
+27 C and 1.8 V, then holds the code. Rows that are not met are listed in
+`signoff/pending`.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| trim code | 20 | 29 | 12 | 3 to 28 |
-| -3 dB bandwidth, held code, over 1.71 to 1.89 V and -40 to 85 C | 259.9 to 265.7 MHz | 187.2 to 265.6 MHz | 251.6 to 263.6 MHz | 242.88 to 285.12 MHz |
-| bandwidth at the trim condition | 266.1 MHz | | | 256.08 to 271.92 MHz |
-| 528 MHz tone rejection | 56.7 dB | 59.7 dB | 56.9 dB | 30 dB |
-| attenuation at 528 MHz | 56.2 dB | 58.8 dB | 56.5 dB | 30 dB |
-| ripple, 1 to 200 MHz | 0.97 dB | 5.02 dB | 1.00 dB | 1.5 dB |
-| ripple over 30 mismatch samples | 0.52 to 2.64 dB | | | 1.5 dB |
-| HD3, 400 mVpp at 80 MHz | -40.2 dBc | -47.2 dBc | -39.1 dBc | -40 dBc |
-| wake | 113.2 ns | 136.0 ns | 128.0 ns | 150 ns |
-| supply current | 5.42 mA | | | 6 mA |
-| power-down current | | | 0.030 uA | 1 uA |
-| section 3 inner phase margin | 8.6 degrees | 8.6 degrees | 10.7 degrees | 4 degrees |
-| folded ring margin, smaller | 5.02 dB | 5.20 dB | 6.03 dB | 3 dB |
-| section 3 Q in the filter | 6.47 | 6.59 | 5.20 | 5.86 to 7.16 |
-| input noise, 1 to 264 MHz (estimate from .noise, stretch) | 1195 uV rms | | | 700 uV rms |
+| trim code | 16 | 25 | 9 | 3 to 28 |
+| -3 dB bandwidth, held code, over 1.71 to 1.89 V and -40 to 85 C | 259.8 to 262.1 MHz | 260.6 to 264.7 MHz | 258.4 to 262.0 MHz | 242.88 to 285.12 MHz |
+| bandwidth at the trim condition | 263.6 MHz | | | 256.08 to 271.92 MHz |
+| 528 MHz tone rejection | 57.4 dB | 58.6 dB | 56.6 dB | 30 dB |
+| attenuation at 528 MHz | 57.0 dB | 57.9 dB | 56.2 dB | 30 dB |
+| ripple, 1 to 200 MHz | 0.59 dB | 0.80 dB | 0.40 dB | 1.5 dB |
+| ripple over 30 mismatch samples | 0.51 to 2.26 dB, 4 above 1.5 dB | | | 1.5 dB |
+| HD3, 400 mVpp at 80 MHz | -34.6 dBc | -57.5 dBc | -37.1 dBc | -40 dBc |
+| wake | 112.5 ns | 109.5 ns | 100.4 ns | 150 ns |
+| supply current | 4.98 mA | | | 6 mA |
+| power-down current | | | 0.029 uA | 1 uA |
+| section 3 inner phase margin | 7.9 degrees | 8.0 degrees | 8.8 degrees | 4 degrees |
+| folded ring margin, smaller | 5.86 dB | 5.46 dB | 6.89 dB | 3 dB |
+| section 3 Q in the filter | 6.73 | 6.78 | 6.05 | 5.86 to 7.16 |
+| bias core loop phase margin | 51.8 degrees | 54.6 degrees | 52.3 degrees | 45 degrees |
+| input noise, 1 to 264 MHz (estimate from .noise, stretch) | 1047 uV rms | | | 700 uV rms |
 
-The slow corner misses because section 2's IBP cascode leaves saturation at
-1.71 V and -40 C. The fast corner misses section 3's Q because section 2
-delivers about 1.08 V there, below the window in which section 3 holds its
-Q. The design notes (`doc/design_notes.rst`) keep each block's figures and
-attempts, and the design review (`doc/design_review.rst`) keeps every
-finding with what covers it.
+HD3 misses at tt and ff. Its largest share is section 2's own third
+harmonic, from an M2 whose density the level plan at ss, 1.71 V, -40 C caps.
+The design notes (`doc/design_notes.rst`) keep each block's figures, the
+HD3 attempts and every design failure, and the design review
+(`doc/design_review.rst`) keeps every finding with what covers it.
+
+Section 3 alone (`signoff run signoff/pomelo_sect3.toml` on commit fcd02aa)
+passes
+DRC in the kit's KLayout deck and in Magic, LVS with netgen and extraction,
+and holds its rows trimmed on its own f0:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| code | 16 | 25 | 10 | |
+| Q | 6.73 | 6.76 | 5.94 | 5.86 to 7.16 |
+| inner phase margin | 7.9 degrees | 7.9 degrees | 9.0 degrees | 4 degrees |
+| area | 30,570 um2 | | | |
+
+![Section 3 layout](doc/pomelo_sect3_layout.png)
+
+The picture is written by `make layout` with the GDS and copied here.
+
+## Planted faults
+
+| fault | patch | caught by |
+|---|---|---|
+| section 1's follower header left out | `tests/faults/sect1_header_left_out.patch` | row powerdown_current |
+| one M2 block of each half on the other half's gate line | `tests/faults/sect3_crossed_gate.patch` | LVS of section 3 |
 
 ## Use
 
-You need ngspice, the sky130A kit under `$PDK_ROOT` and the `signoff` command,
-which runs the sign-off. To run the trimmed filter at typical and print its
+You need ngspice, Magic, netgen, KLayout with its Python module (set
+`PYTHON_EXE` to a Python that imports `klayout.db`), the sky130A kit under
+`$PDK_ROOT` and the `signoff` command, which runs the sign-off. To draw
+section 3 into `build/layout`, type:
+
+    make layout
+ To run the trimmed filter at typical and print its
 code and figures, type:
 
     make filter
 
-To pass the tests (the measurement test cases and the whole sign-off), type:
+To pass the tests (the measurement test cases, the layout and both
+sign-off configurations), type:
 
     make check
 
-The whole sign-off takes about 18 minutes on eight cores. To run each block's
-shortest benches at the crossings of process, supply, temperature and MIM
-beyond the three corners (outside CI), type:
+The whole sign-off takes about 35 minutes on eight cores. To run the
+filter's short benches (trim, loop and wake) at the crossings of process,
+supply, temperature and MIM beyond the three corners (outside CI), type:
 
     make crossings
 
