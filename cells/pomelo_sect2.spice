@@ -27,7 +27,7 @@ xclampy y pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xclampx x pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on x
 
 * filter capacitors
-xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=37.98 l=37.98 $ C1 2.8 pF, f2 placed against f1 and f3 in the whole filter
+xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=37.98 l=37.98 $ C1 2.9 pF, f2 placed against f1 and f3 in the whole filter
 xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=44.98 l=44.98 $ C2 4.0 pF, keeps Q 1.81 with C1
 
 * estimated wire load
