@@ -14,5 +14,9 @@ ac dec 200 1meg 2g
 echo "atten_528_db = $&response_atten_528"
 echo "ripple_db = $&response_ripple"
 echo "bw_mhz = $&response_bw_mhz"
+
+* keep the response for the datasheet plots
+let response_phase = 180/pi*cph(v(voutp) - v(voutn))
+wrdata ac_response.txt response_gain response_phase
 .endc
 .end

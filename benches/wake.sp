@@ -20,5 +20,8 @@ set wake_period = 20e-9
 echo "t_cm_ns = $&wake_common_ns"
 echo "t_amp_ns = $&wake_amplitude_ns"
 echo "t_wake_ns = $&wake_ns"
+
+* keep the waveform for the datasheet plots
+wrdata wake_waveform.txt wake_common wake_signal
 .endc
 .end

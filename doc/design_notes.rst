@@ -810,3 +810,149 @@ sign-off corners. Two sit close: Q3 reads 5.89 at fast_hot_low against the
 C1, does not follow the MIM corner. Section 3's inner margin stays at 7.9 to
 9.0 degrees and the bias core's at 51.1 to 54.6 degrees. The ac bench, and so the
 ripple, was not run at the crossings.
+
+Ripple over the mismatch run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The third cut read 0.51 to 2.26 dB of ripple over the 30 samples at tt, 4
+above 1.5 dB (``signoff run`` on fcd02aa). A copy of the ac bench that also
+fits each section inside the filter (``signoff sim`` with ``--samples 30`` at
+tt, the same seeds) shows where the spread comes from:
+
+=================================== ======== ======== ======== ======== ================
+run                                 f1 sd    f2 sd    Q2 sd    f3 sd    ripple (dB)
+=================================== ======== ======== ======== ======== ================
+third cut                           3.99     4.68     0.117    3.26     0.51 to 2.26, 4 over
+attempt 1, six-unit line references 2.32     3.85     0.097    2.61     0.51 to 1.84, 1 over
+attempt 2, shares and mixes x4      1.61     2.56     0.065    2.02     0.69 to 1.62, 2 over
+attempt 3, attempt 2 retrimmed      1.67     2.91     0.056    1.82     0.54 to 1.24, none over
+=================================== ======== ======== ======== ======== ================
+
+Standard deviations are in MHz for f0. The fitted biquads give back each
+sample's ripple within 0.03 dB, and in the worst samples f1 and f2 move
+together against f3 while Q2 moves against f2. Cause: the folded sections'
+M1 carries IBN - IBP, so any mismatch between a line pair's n and p paths is
+lifted 2.6 times into I1. The pair's paths were small, low-current devices:
+line references of one or two section units, and PTAT and CTAT shares and
+mix diodes of 1 to 8 um2 in weak inversion.
+
+- Attempt 1 gave every line a reference of six section units and widened
+  the DAC bank units, their cascodes and the switched rails by the same
+  factor (3 on nbias and pbias, 6 on section 1's pair). A first try that
+  widened the bank units alone lost 17 % of the line current, because the
+  bank cascode and the rail pair, sized for the old current, left the bank
+  devices 0.13 V of Vsd. Section 1's spread fell by 40 %, section 2's Q2
+  spread by 17 %.
+- Attempt 2 added four copies of every share, mix diode and share cascode,
+  and of the PTAT rail that feeds the p shares. The spread fell again, but the
+  lines rose by 2.6 % (n) and 5.1 % (p) at code 16, because the core rail
+  carries the larger share current, so section 2's nominal Q2 and f2 moved
+  and the median ripple rose from 0.71 to 1.05 dB.
+- Attempt 3 retrimmed the one odd-width mix device of each line (block deck
+  ``benches/design/bias_dc.sp``: the units read 24.88, 24.81, 25.14 and
+  24.77 uA at tt, 27 C, code 16, against 24.70, 24.70, 24.91 and 24.67 uA
+  before). Every sample of the mismatch run then holds, but the whole
+  sign-off on that block (``make signoff`` on the working tree of this
+  change, section 3 extracted) missed three rows the third cut meets:
+
+  ============================= ============== ==============
+  row                           third cut      attempt 3
+  ============================= ============== ==============
+  ripple_mismatch, 30 samples   0.51 to 2.26   0.54 to 1.24
+  ripple at ss                  0.80 dB        2.08 dB
+  q3_section at ff              6.05           5.855
+  hd3 at tt                     -34.6 dBc      -33.1 dBc
+  wake at ss                    109.5 ns       141.7 ns
+  supply current at tt          4.98 mA        5.69 mA
+  ============================= ============== ==============
+
+  The retrim holds only at tt. The same block deck at ss reads the p lines
+  5.1 % (pbias) and 9.1 % (pbias1) above the third cut's block at code 25,
+  27 C, and 6.6 % and 12.1 % at -40 C and 1.71 V, where the n lines move by
+  2 % or less, so the n-to-p ratio of each pair now moves with process. The
+  likely cause, not isolated by a run, is that the four-fold p shares all
+  hang on the core rail, whose switch pair was not scaled with them. The
+  wider bank cascodes on pcas and ncas are the likely cause of the slower
+  wake, also not isolated.
+
+The third cut's bias block is kept, so the row stays pending at 0.51 to
+2.26 dB with 4 of 30 samples above 1.5 dB. The analysis above shows the way
+to close it: the line pairs must match to about 1 %, which needs every
+device of the n and p paths of a pair at a few tens of um2, with the core
+rail and the p-share rail scaled with the shares, and the retrim checked at
+ss and ff as well as tt. The attempt 3 netlist is not in the tree.
+
+Real-number model
+~~~~~~~~~~~~~~~~~
+
+The model (``model/pomelo_lpf.sv``) takes its parameters from the command
+bench ``benches/model/run_model.sh``, which fits each section inside the whole
+filter at codes 3, 16 and 28, at the trim condition and at the corner's own,
+and reads each section's cubic from an 80 MHz, 400 mVpp transient. Failures
+met on the way, with their fixes:
+
+- Section 2's fit at code 3 failed (14.8 % error) over the loop bench's fixed
+  210 MHz band, because section 3 then peaks at 190 MHz and its input current
+  bends section 2's response inside the band. Every band now scales with
+  section 3's measured peak.
+- The cubic read 12 % off on a known section, because the harmonic already
+  present at a section's input adds 3/2 |U1|^2 U3 to the harmonic of u^3. The
+  writer now takes the whole third-order harmonic.
+- The model refused the first parameter files, because section 1's fitted
+  zero changed sign between codes (-888, +111 and +84 GHz). A section now
+  gets no zero when the sign changes or a zero lies beyond 100 f0.
+- ngspice's notes on stderr were written into the middle of result lines on
+  stdout, and the parameter files came out garbled. The two streams now go to
+  separate files, and stderr is searched for errors.
+- The first parameter deck took 8 minutes a corner. The tone transient now
+  runs at 20 ps over 100 ns and the wake transient at 0.2 ns.
+- With a real cubic only, the model read -41.1 dBc at 80 MHz and tt where
+  the transistors read -34.6 dBc in the same transient, because section 2's
+  fitted cubic is 0.34 + 0.80j per V^2 and the quadrature part was dropped.
+  The section is now fed with u + a u^3 + b/(3 w_fit) d(u^3)/dt, which holds
+  both parts at the fitting tone. The model then reads -35.0, -33.6 and
+  -44.5 dBc against -34.6, -35.7 and -44.2 dBc on transistors at tt, ss and
+  ff (code 16). The 2.1 dB at ss comes from the linear fits, which sit
+  0.9 dB above section 1's recorded 80 MHz gain there.
+- Icarus 13 could not pass a string parameter through a wrapper, crashed on
+  string functions called from functions and on string methods of array
+  elements, read "\r" as r, and took 24 s a trim search at a 20 ps step.
+  The benches instantiate the model directly, the parser copies each token
+  to a scalar string, and the model steps at 50 ps prewarped at 264 MHz
+  (6 to 9 s a search).
+- Verilator folds ``x != x`` to false, so NaN is read from the exponent bits.
+
+HD3 at 250 MHz on transistors and on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hd3 bench moved to 250 MHz and 500 mVpp (``signoff sim`` at tt on the
+third cut, code 16) reads -40.9 dBc at the output. The model reads about
+-119 dBc there. Its cubic is referred to each section's input, so the 750 MHz
+harmonic passes through the section's own low-pass, while on transistors
+section 3 at its resonance swings about Q times its input and its own
+harmonic reaches the output unfiltered. At 80 MHz both placements fit the
+same number, so the fit cannot tell them apart. The stretch row on the
+model's 250 MHz HD3 therefore passes on the model alone, and it is listed
+as such in ``signoff/pending``.
+
+Bandwidth against code
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweeps`` (configuration ``sweeps/pomelo_sweeps.toml``, bench
+``sweeps/code_sweep.sp``) runs the whole filter at every code at each
+corner's own supply and temperature, section 3 extracted, on the cells of the
+third cut. The -3 dB bandwidth in MHz:
+
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+corner 0      3      4      8      12     16     20     24     28     31
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+tt     174.4  193.5  199.7  222.5  243.7  263.6  282.5  300.7  318.2  330.9
+ss     144.4  161.4  166.9  187.4  206.3  224.1  240.9  256.8  271.8  282.4
+ff     202.4  223.5  230.2  255.0  277.9  299.2  319.6  339.4  358.9  373.5
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+The bandwidth rises with every code at every corner. A code step moves it
+by 1.8 % at tt and code 16 (263.6 to 268.4 MHz). The same sweep on the attempt 3 bias block of
+the mismatch run above read 108 to 141 MHz at ss for codes 0 to 7 and
+184 MHz at code 8, with the passband dipping more than 3 dB, which is one
+more reason that block was not kept.

@@ -59,7 +59,7 @@ Findings on the plan
      - M1 carries IBN - IBP, so 2 % of ratio error moves Q2 by 2.8 to 7.6 %.
      - medium
      - matched mirrors, IBN/I1 lowered to 2.6 in section 2
-     - row ripple, met; row ripple_mismatch open (4 of 30 samples above 1.5 dB)
+     - row ripple, met; row ripple_mismatch open (4 of 30 samples above 1.5 dB, three attempts in the design notes)
    * - R9
      - A long-channel sink puts 15 pF on nbias, which takes 92 ns to charge.
      - medium

@@ -1,0 +1,291 @@
+# Pomelo model parameter writer
+
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+
+CODES = (3, 16, 28)
+TONE_CODE = 16
+TONE_HZ = 80e6
+SECTIONS = (1, 2, 3)
+FITTED = ("f0_mhz", "q", "zero_mhz", "gain")
+UNIT_PREFIXES = {1: "xdacnbias1_fixed_", 2: "xdacnbias_fixed_", 3: "xdacnbias_fixed_"}
+REFERENCE_A = 50e-6
+REFERENCE_KELVIN = 300.15
+ZERO_REACH = 100
+
+
+class ParameterError(Exception):
+    pass
+
+
+def finite(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ParameterError(f"{what}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise ParameterError(f"{what}: '{text}' is not finite")
+    return value
+
+
+def check_log(text):
+    # Refuse any ngspice error, since a failed line leaves an old or empty value
+    for line in text.splitlines():
+        if "Error" in line or "error:" in line:
+            raise ParameterError(f"ngspice reported: {line.strip()[-160:]}")
+
+
+def parse_log(text):
+    """Read the "parameter" lines of a parameter deck's log into
+    {condition: {"codes": {code: {section: {key: value}}}, key: value}}."""
+    check_log(text)
+    conditions = {}
+    current = None
+    done = False
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("parameter"):
+            continue
+        words = line.split()
+        where = f"log line {number}"
+        if words == ["parameter", "done"]:
+            done = True
+            continue
+        if len(words) == 3 and words[1] == "condition":
+            current = conditions.setdefault(words[2], {"codes": {}})
+            continue
+        if current is None:
+            raise ParameterError(f"{where}: a value comes before any condition")
+        if len(words) >= 5 and words[1] == "code":
+            code = int(finite(words[2], where))
+            if words[3] == "peak_mhz":
+                continue
+            match = re.fullmatch(r"section([123])", words[3])
+            if not match or len(words) < 6:
+                raise ParameterError(f"{where}: garbled line '{line}'")
+            key = words[4]
+            values = [finite(word, f"{where} {key}") for word in words[5:]]
+            if key == "h240":
+                if len(values) != 2:
+                    raise ParameterError(f"{where}: h240 needs a real and an imaginary part")
+                value = complex(values[0], values[1])
+            else:
+                if len(values) != 1:
+                    raise ParameterError(f"{where}: {key} needs one value")
+                value = values[0]
+            sections = current["codes"].setdefault(code, {})
+            sections.setdefault(int(match.group(1)), {})[key] = value
+        elif len(words) == 3:
+            current[words[1]] = finite(words[2], f"{where} {words[1]}")
+        else:
+            raise ParameterError(f"{where}: garbled line '{line}'")
+    if not done:
+        raise ParameterError("the deck did not finish (no 'parameter done' line)")
+    return conditions
+
+
+def count_units(netlist_text, prefix):
+    """Count the distinct DAC unit instances whose names start with prefix."""
+    pattern = re.compile(r"^\s*(" + re.escape(prefix) + r"\d+)\s", re.IGNORECASE | re.MULTILINE)
+    return len({name.lower() for name in pattern.findall(netlist_text)})
+
+
+def phasor(time, signal, frequency):
+    """Complex amplitude X of signal = Re[X exp(j w t)], by correlation over
+    the whole periods of frequency at the start of a uniform record."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 16 or time.size != signal.size:
+        raise ParameterError("tone record is too short or its columns differ")
+    step = np.diff(time)
+    if not np.all(np.isfinite(signal)) or np.any(step <= 0):
+        raise ParameterError("tone record is not a finite signal on a rising time grid")
+    if np.max(np.abs(step - step.mean())) > 1e-3*step.mean():
+        raise ParameterError("tone record is not on a uniform grid")
+    periods = math.floor((time[-1] - time[0] + step.mean())*frequency + 1e-6)
+    if periods < 1:
+        raise ParameterError("tone record is shorter than one period")
+    count = int(round(periods/(frequency*step.mean())))
+    window = slice(0, min(count, time.size))
+    rotation = np.exp(-2j*np.pi*frequency*time[window])
+    return 2*np.mean(signal[window]*rotation)
+
+
+def cubic_coefficient(input_first, input_third, output_third, gain_third):
+    """Complex cubic a + j b of a section that filters
+    u + a u^3 + b/(3 w) d(u^3)/dt, from the phasors of its input at the tone w
+    and its third harmonic, its output at the harmonic and its own gain there:
+    Y3 = H(3w) (U3 + (a + j b) C3), with C3 the harmonic's phasor in u^3."""
+    if abs(input_first) == 0 or abs(gain_third) == 0:
+        raise ParameterError("a zero phasor leaves the cubic undefined")
+
+    # take the harmonic of u^3 with the input's own harmonic in it
+    # Behind section 1 the input already carries a harmonic near 1 % of the
+    # tone, whose cross term 3/2 |U1|^2 U3 would otherwise bias the cubic by
+    # about 6 U3/U1.
+    cube_third = (input_first**3/4 + 1.5*abs(input_first)**2*input_third
+                  + 0.75*abs(input_third)**2*input_third)
+    return (output_third/gain_third - input_third)/cube_third
+
+
+def read_tone(path):
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as problem:
+        raise ParameterError(f"tone record {path}: {problem}") from None
+    wanted = ["time", "tone_input", "tone_mid1", "tone_mid2", "tone_output"]
+    if header != wanted or data.shape[1] != len(wanted):
+        raise ParameterError(f"tone record {path}: columns {header}, expected {wanted}")
+    return {name: data[:, index] for index, name in enumerate(wanted)}
+
+
+def section_cubics(tone, gains_third):
+    """Each section's cubic from the tone record and its gain at 3 f."""
+    nodes = ["tone_input", "tone_mid1", "tone_mid2", "tone_output"]
+    cubics = {}
+    for section in SECTIONS:
+        source = tone[nodes[section - 1]]
+        sink = tone[nodes[section]]
+        cubics[section] = cubic_coefficient(
+            phasor(tone["time"], source, TONE_HZ),
+            phasor(tone["time"], source, 3*TONE_HZ),
+            phasor(tone["time"], sink, 3*TONE_HZ),
+            gains_third[section])
+    return cubics
+
+
+def settled_zeros(zeros_mhz, f0_mhz):
+    """A section's zeros at the three codes, or none at all where the fit
+    cannot place them: a sign that changes between codes, or a zero beyond
+    ZERO_REACH times f0, which moves the response by less than 0.1 % and
+    1.2 degrees up to 2 f0."""
+    signs = {math.copysign(1, zero) for zero in zeros_mhz if zero != 0}
+    if len(signs) != 1 or any(zero == 0 for zero in zeros_mhz):
+        return [0.0]*len(zeros_mhz)
+    if any(abs(zero) > ZERO_REACH*f0 for zero, f0 in zip(zeros_mhz, f0_mhz)):
+        return [0.0]*len(zeros_mhz)
+    return list(zeros_mhz)
+
+
+def reference_current(temperature_c):
+    return REFERENCE_A*(temperature_c + 273.15)/REFERENCE_KELVIN
+
+
+def format_number(value):
+    return f"{value:.6g}"
+
+
+def parameter_text(corner, temperature_c, vdd_v, fits, units, cubics, common):
+    lines = [
+        "# Pomelo model parameters, written by benches/model/model_params.py",
+        f"corner {corner}",
+        f"temperature_c {format_number(temperature_c)}",
+        f"vdd_v {format_number(vdd_v)}",
+        f"iref_a {reference_current(temperature_c):.6e}",
+        "codes " + " ".join(str(code) for code in CODES),
+        f"cubic_fit_mhz {format_number(TONE_HZ/1e6)}",
+    ]
+    for section in SECTIONS:
+        lines.append(f"section{section}_k0 {units[section]}")
+        values = {}
+        for key in FITTED:
+            values[key] = []
+            for code in CODES:
+                try:
+                    values[key].append(fits[code][section][key])
+                except KeyError:
+                    raise ParameterError(f"no {key} of section {section} at code {code}") from None
+        values["zero_mhz"] = settled_zeros(values["zero_mhz"], values["f0_mhz"])
+        for key in FITTED:
+            lines.append(f"section{section}_{key} " + " ".join(format_number(v) for v in values[key]))
+        cubic = cubics[section]
+        lines.append(f"section{section}_cubic {format_number(cubic.real)} {format_number(cubic.imag)}")
+    for key in ("output_common_mode_v", "powerdown_output_v", "wake_ns"):
+        lines.append(f"{key} {format_number(common[key])}")
+    return "\n".join(lines) + "\n"
+
+
+def condition_fits(condition, name):
+    fits = condition.get("codes", {})
+    for code in CODES:
+        for section in SECTIONS:
+            values = fits.get(code, {}).get(section, {})
+            for key in FITTED + ("h240",):
+                if key not in values:
+                    raise ParameterError(f"{name}: no {key} of section {section} at code {code}")
+            if values["f0_mhz"] <= 0 or values["q"] <= 0:
+                raise ParameterError(f"{name}: section {section} at code {code} has no positive f0 and Q")
+    return fits
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="write the model's parameter files from a parameter deck's log")
+    parser.add_argument("--log", required=True)
+    parser.add_argument("--tone", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--temperature", required=True)
+    parser.add_argument("--vdd", required=True)
+    parser.add_argument("--trim-out", required=True)
+    parser.add_argument("--run-out", required=True)
+    options = parser.parse_args(arguments)
+
+    try:
+        # read the deck's figures and the netlist's DAC units
+        with open(options.log) as handle:
+            conditions = parse_log(handle.read())
+        with open(options.netlist) as handle:
+            netlist = handle.read()
+        units = {section: count_units(netlist, prefix) for section, prefix in UNIT_PREFIXES.items()}
+        for section, count in units.items():
+            if count == 0:
+                raise ParameterError(f"no {UNIT_PREFIXES[section]}* unit in {options.netlist}")
+        for name in ("trim", "run"):
+            if name not in conditions:
+                raise ParameterError(f"the log holds no {name} condition")
+        trim_fits = condition_fits(conditions["trim"], "trim")
+        run = conditions["run"]
+        run_fits = condition_fits(run, "run")
+
+        # check the run condition against the corner
+        temperature_c = finite(options.temperature, "temperature")
+        vdd_v = finite(options.vdd, "vdd")
+        if abs(run.get("vdd_v", float("nan")) - vdd_v) > 1e-6:
+            raise ParameterError(f"the deck ran at {run.get('vdd_v')} V, the corner is at {vdd_v} V")
+        for key in ("output_common_mode_v", "powerdown_output_v", "wake_ns"):
+            if key not in run:
+                raise ParameterError(f"the log holds no {key}")
+        if run.get("tone_code") != TONE_CODE:
+            raise ParameterError(f"the tone ran at code {run.get('tone_code')}, not {TONE_CODE}")
+
+        # take each section's cubic at the run condition
+        tone = read_tone(options.tone)
+        gains_third = {section: run_fits[TONE_CODE][section]["h240"] for section in SECTIONS}
+        cubics = section_cubics(tone, gains_third)
+
+        # write both files
+        # The trim file carries the run condition's cubic, common mode and
+        # wake, which the small-signal search does not use.
+        trim_text = parameter_text(options.corner, 27.0, 1.8, trim_fits, units, cubics, run)
+        trim_text = trim_text.replace(
+            "\ncorner", "\n# cubic, common mode and wake are taken at the run condition\ncorner", 1)
+        run_text = parameter_text(options.corner, temperature_c, vdd_v, run_fits, units, cubics, run)
+    except (ParameterError, OSError) as problem:
+        print(f"model_params: {problem}", file=sys.stderr)
+        return 1
+
+    with open(options.trim_out, "w") as handle:
+        handle.write(trim_text)
+    with open(options.run_out, "w") as handle:
+        handle.write(run_text)
+    print(f"model_params: wrote {options.trim_out} and {options.run_out}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

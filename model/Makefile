@@ -1,0 +1,32 @@
+# Pomelo model builds, run from the project root: make -f model/Makefile TARGET
+
+OUT := build/model
+PARAMS ?= tests/cases/model_params_typical.txt
+VERILATOR_FLAGS := --binary --timing -Wall
+
+.PHONY: model-icarus model-bench model-trim model-verilator model-tests
+
+# Build both benches in Icarus
+model-icarus:
+	mkdir -p $(OUT)
+	iverilog -g2012 -o $(OUT)/lpf_tb.vvp model/pomelo_lpf.sv model/pomelo_lpf_tb.sv
+	iverilog -g2012 -o $(OUT)/trim_tb.vvp model/pomelo_lpf.sv model/pomelo_trim_tb.sv
+
+# Run the self-checking bench on a parameter file
+model-bench: model-icarus
+	vvp -n $(OUT)/lpf_tb.vvp +model_params=$(PARAMS)
+
+# Run the trim bench with one file for the search and the held code
+model-trim: model-icarus
+	vvp -n $(OUT)/trim_tb.vvp +trim_params=$(PARAMS) +run_params=$(PARAMS)
+
+# Build both benches in Verilator
+model-verilator:
+	verilator $(VERILATOR_FLAGS) --top-module pomelo_lpf_tb -Mdir $(OUT)/verilator_lpf -o lpf_tb \
+	  model/pomelo_lpf.sv model/pomelo_lpf_tb.sv
+	verilator $(VERILATOR_FLAGS) --top-module pomelo_trim_tb -Mdir $(OUT)/verilator_trim -o trim_tb \
+	  model/pomelo_lpf.sv model/pomelo_trim_tb.sv
+
+# Run every model test in both simulators
+model-tests:
+	bash tests/model/run_model_tests.sh

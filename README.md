@@ -8,10 +8,13 @@ follower in its mirror form, with an nfet feedback device from the output to
 vss. One bias block mirrors a 50 uA PTAT reference through matched 5-bit
 current DAC banks, with its own temperature slope on each line and its own
 line pair for section 1, so a single code trims the bandwidth once at test.
-Section 3 is drawn, and every row runs with its extracted netlist. The
-filter meets its bandwidth, ripple, trim range, stability and wake rows at
-ss, tt and ff. HD3, the mismatch run of the ripple and the model rows are
-still open (see `signoff/pending`).
+Section 3 is drawn, and every row runs with its extracted netlist. A
+real-number SystemVerilog model of the whole filter, fitted on the
+transistors at each corner, carries the production trim for the receiver's
+chip-level simulations. The filter meets every row of its specification at
+ss, tt and ff except HD3 and the ripple over the mismatch run, and it
+misses the noise stretch (see `signoff/pending`). The datasheet,
+[doc/datasheet.md](doc/datasheet.md), is the user guide.
 
 ```
               iref   code[4:0]   pd
@@ -68,9 +71,19 @@ schematics. Each bench first runs the production search at its process,
 | section 3 Q in the filter | 6.73 | 6.78 | 6.05 | 5.86 to 7.16 |
 | bias core loop phase margin | 51.8 degrees | 54.6 degrees | 52.3 degrees | 45 degrees |
 | input noise, 1 to 264 MHz (estimate from .noise, stretch) | 1047 uV rms | | | 700 uV rms |
+| model against transistors, bandwidth at the model's code (model) | 0.03 % at code 16 | 0.22 % at code 25 | 0.18 % at code 9 | 3 % |
+| HD3, 500 mVpp at 250 MHz (model, stretch) | -118.7 dBc | -109.7 dBc | -108.8 dBc | -50 dBc |
+
+The two model rows come from `signoff sim signoff/pomelo.toml model` at each
+corner on the commit that added the model, whose cells are those of
+fcd02aa. The model's 250 MHz figure is not a transistor figure (the
+transistors read -40.9 dBc at tt), as the datasheet explains.
 
 HD3 misses at tt and ff. Its largest share is section 2's own third
 harmonic, from an M2 whose density the level plan at ss, 1.71 V, -40 C caps.
+The ripple over the mismatch run misses in 4 of 30 samples, because the n
+and p paths of each bias line pair mismatch by a few percent and the folded
+sections lift that into their M1 current.
 The design notes (`doc/design_notes.rst`) keep each block's figures, the
 HD3 attempts and every design failure, and the design review
 (`doc/design_review.rst`) keeps every finding with what covers it.
@@ -97,30 +110,25 @@ The picture is written by `make layout` with the GDS and copied here.
 |---|---|---|
 | section 1's follower header left out | `tests/faults/sect1_header_left_out.patch` | row powerdown_current |
 | one M2 block of each half on the other half's gate line | `tests/faults/sect3_crossed_gate.patch` | LVS of section 3 |
+| section 2's C1 and C2 exchanged | `tests/faults/sect2_capacitors_exchanged.patch` | row ripple |
 
 ## Use
 
 You need ngspice, Magic, netgen, KLayout with its Python module (set
-`PYTHON_EXE` to a Python that imports `klayout.db`), the sky130A kit under
-`$PDK_ROOT` and the `signoff` command, which runs the sign-off. To draw
-section 3 into `build/layout`, type:
+`PYTHON_EXE` to a Python that imports `klayout.db`), Icarus Verilog,
+Verilator, python3 with NumPy and Matplotlib, the sky130A kit under
+`$PDK_ROOT` and the `signoff` command, which runs the sign-off.
 
-    make layout
- To run the trimmed filter at typical and print its
-code and figures, type:
-
-    make filter
-
-To pass the tests (the measurement test cases, the layout and both
-sign-off configurations), type:
-
-    make check
-
-The whole sign-off takes about 35 minutes on eight cores. To run the
-filter's short benches (trim, loop and wake) at the crossings of process,
-supply, temperature and MIM beyond the three corners (outside CI), type:
-
-    make crossings
+| command | what it does | time on eight cores |
+|---|---|---|
+| `make layout` | draws section 3 into `build/layout` with its picture | seconds |
+| `make filter` | runs the trimmed filter at typical and prints its code and figures | 2 minutes |
+| `make cases` | runs the measurement test cases and the parameter writer's tests | 2 minutes |
+| `make model` | runs the model's benches and tests in Icarus and builds them in Verilator | 4 minutes |
+| `make check` | all of the above, both sign-off configurations and a check of the plot generator; CI runs this | 50 minutes |
+| `make crossings` | runs the trim, loop and wake benches at the crossings of process, supply, temperature and MIM, outside CI | 15 minutes |
+| `make sweeps` | runs the bandwidth at every code at each corner and the model's HD3 against frequency, outside CI | 15 minutes |
+| `make plots` | draws the datasheet plots into `doc/plots` from the last sign-off run and the sweeps | seconds |
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off.
 `SIGNOFF OPEN` means that every failing row stands in `signoff/pending`.
