@@ -162,22 +162,26 @@ def main():
                         help="a run folder holding ac/CORNER and wake/tt, repeated as needed; build/signoff/pomelo/spec by default")
     parser.add_argument("--sweeps", default="build/sweeps")
     parser.add_argument("--out", default="doc/plots")
-    parser.add_argument("--run", default="")
+    parser.add_argument("--command", default="signoff run signoff/pomelo.toml",
+                        help="the command that made the sign-off folders")
+    parser.add_argument("--commit", default="", help="the commit of the runs; HEAD by default")
     parser.add_argument("--signoff-only", action="store_true")
     arguments = parser.parse_args()
-    run = arguments.run
     signoff = arguments.signoff or ["build/signoff/pomelo/spec"]
-    if not run:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-        run = "signoff run signoff/pomelo.toml on " + (commit or "an unknown commit")
+    commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"],
+                                                capture_output=True, text=True).stdout.strip()
+    if not commit:
+        fail("no commit is given and git gives none")
+    run = "%s on %s" % (arguments.command, commit)
+    sweeps_run = "make sweeps on %s" % commit
     os.makedirs(arguments.out, exist_ok=True)
     print("plots: reading " + ", ".join(signoff))
     plot_response(signoff, arguments.out, run)
     plot_wake(signoff, arguments.out, run)
     if not arguments.signoff_only:
         print("plots: reading " + arguments.sweeps)
-        plot_code_sweep(os.path.join(arguments.sweeps, "spec"), arguments.out, run.replace("signoff run signoff/pomelo.toml", "make sweeps"))
-        plot_model_hd3(arguments.sweeps, arguments.out, run.replace("signoff run signoff/pomelo.toml", "make sweeps"))
+        plot_code_sweep(os.path.join(arguments.sweeps, "spec"), arguments.out, sweeps_run)
+        plot_model_hd3(arguments.sweeps, arguments.out, sweeps_run)
 
 
 if __name__ == "__main__":

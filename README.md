@@ -75,7 +75,7 @@ schematics. Each bench first runs the production search at its process,
 | HD3, 500 mVpp at 250 MHz (model, stretch) | -118.7 dBc | -109.7 dBc | -108.8 dBc | -50 dBc |
 
 The two model rows come from `signoff sim signoff/pomelo.toml model` at each
-corner on the commit that added the model, whose cells are those of
+corner on commit fde1960, whose cells are those of
 fcd02aa. The model's 250 MHz figure is not a transistor figure (the
 transistors read -40.9 dBc at tt), as the datasheet explains.
 

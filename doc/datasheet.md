@@ -87,7 +87,7 @@ commit fcd02aa, whose cells are the ones in this tree. In that run the bias
 block and sections 1 and 2 are simulated from their SPICE netlists and
 section 3 from the netlist that Magic extracts from its layout. The model
 figures are from `signoff sim signoff/pomelo.toml model` at each corner on
-MODEL_COMMIT. Each bench first runs the production search at its process,
+commit fde1960. Each bench first runs the production search at its process,
 27 C and 1.8 V, then holds the code. The corners are tt (1.8 V, 27 C), ss
 (1.71 V, -40 C, high MIM) and ff (1.89 V, 85 C, low MIM).
 
