@@ -956,3 +956,29 @@ by 1.8 % at tt and code 16 (263.6 to 268.4 MHz). The same sweep on the attempt 3
 the mismatch run above read 108 to 141 MHz at ss for codes 0 to 7 and
 184 MHz at code 8, with the passband dipping more than 3 dB, which is one
 more reason that block was not kept.
+
+Model HD3 against frequency and group delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweeps`` also runs the model at tt, at the code its own search chose
+(16), on the parameters its command bench wrote, over tone frequency and
+differential amplitude (``model/pomelo_hd3_sweep_tb.sv``). HD3 at the output
+in dBc:
+
+========== ======== ======== ======== ======== ======== ======== ========
+amplitude  10 MHz   25 MHz   50 MHz   75 MHz   100 MHz  150 MHz  250 MHz
+========== ======== ======== ======== ======== ======== ======== ========
+200 mVpp   -55.0    -54.5    -51.7    -48.2    -63.2    -97.6    -134.2
+400 mVpp   -43.0    -42.4    -39.6    -36.0    -51.0    -85.3    -122.6
+500 mVpp   -39.1    -38.5    -35.6    -32.0    -47.0    -81.2    -118.8
+========== ======== ======== ======== ======== ======== ======== ========
+
+HD3 grows by 12 dB for each doubling of amplitude, as a cubic does. It is
+worst near 75 MHz, where the harmonic lands on the passband peak, and falls
+once the harmonic leaves the passband. Above about 100 MHz the figures are
+those of the model's structure only (see HD3 at 250 MHz above).
+
+The group delay of the trimmed filter at tt, from the ac bench's response
+(``signoff sim`` on fde1960, code 16), is 2.86 ns at 10 MHz, 3.26 ns at
+100 MHz, 4.17 ns at 200 MHz and peaks at 11.9 ns at 252 MHz, at section 3's
+resonance.
