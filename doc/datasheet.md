@@ -83,7 +83,11 @@ CTAT core starts on its own in every run.
 ## Results
 
 Every transistor figure below is from `signoff run signoff/pomelo.toml` on
-commit fcd02aa, whose cells are the ones in this tree. In that run the bias
+commit fcd02aa, whose cells are the ones in this tree, except HD3 and the
+supply currents, which come from `signoff sim` of the hd3 and supply benches
+on that commit after those benches were mended for section 3's split ports.
+The CI run of commit 4925b44, on the same cells, repeated every one of them.
+In these runs the bias
 block and sections 1 and 2 are simulated from their SPICE netlists and
 section 3 from the netlist that Magic extracts from its layout. The model
 figures are from `signoff sim signoff/pomelo.toml model` at each corner on
