@@ -817,7 +817,8 @@ Ripple over the mismatch run
 The third cut read 0.51 to 2.26 dB of ripple over the 30 samples at tt, 4
 above 1.5 dB (``signoff run`` on fcd02aa). A copy of the ac bench that also
 fits each section inside the filter (``signoff sim`` with ``--samples 30`` at
-tt, the same seeds) shows where the spread comes from:
+tt, the same seeds, on copies of the cells of fcd02aa with each attempt's
+bias block; section 3 extracted) shows where the spread comes from:
 
 =================================== ======== ======== ======== ======== ================
 run                                 f1 sd    f2 sd    Q2 sd    f3 sd    ripple (dB)
@@ -912,7 +913,8 @@ met on the way, with their fixes:
   The section is now fed with u + a u^3 + b/(3 w_fit) d(u^3)/dt, which holds
   both parts at the fitting tone. The model then reads -35.0, -33.6 and
   -44.5 dBc against -34.6, -35.7 and -44.2 dBc on transistors at tt, ss and
-  ff (code 16). The 2.1 dB at ss comes from the linear fits, which sit
+  ff (code 16, the command bench's parameter runs at each corner on the
+  cells of fcd02aa, model rerun on their logs). The 2.1 dB at ss comes from the linear fits, which sit
   0.9 dB above section 1's recorded 80 MHz gain there.
 - Icarus 13 could not pass a string parameter through a wrapper, crashed on
   string functions called from functions and on string methods of array
@@ -941,7 +943,7 @@ Bandwidth against code
 ``make sweeps`` (configuration ``sweeps/pomelo_sweeps.toml``, bench
 ``sweeps/code_sweep.sp``) runs the whole filter at every code at each
 corner's own supply and temperature, section 3 extracted, on the cells of the
-third cut. The -3 dB bandwidth in MHz:
+third cut (the tree of fde1960). The -3 dB bandwidth in MHz:
 
 ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 corner 0      3      4      8      12     16     20     24     28     31
@@ -960,7 +962,7 @@ more reason that block was not kept.
 Model HD3 against frequency and group delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make sweeps`` also runs the model at tt, at the code its own search chose
+``make sweeps`` (on the tree of fde1960) also runs the model at tt, at the code its own search chose
 (16), on the parameters its command bench wrote, over tone frequency and
 differential amplitude (``model/pomelo_hd3_sweep_tb.sv``). HD3 at the output
 in dBc:

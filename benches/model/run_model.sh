@@ -15,8 +15,7 @@ for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
 done
 root=$(pwd)
 dir=$SIGNOFF_DIR
-# POMELO_MODEL_DIR lets the bench run another copy of the model's sources.
-model=${POMELO_MODEL_DIR:-model}
+model=model
 for file in "$model/pomelo_lpf.sv" "$model/pomelo_trim_tb.sv"; do
   [ -s "$file" ] || fail "$file is missing"
 done

@@ -8,7 +8,7 @@ Chebyshev type-I response. A bias block mirrors a PTAT reference current
 through a 5-bit current DAC, so one code, trimmed once on the tester, holds
 the -3 dB bandwidth within 8 % of 264 MHz over supply and temperature. The
 filter needs no tuning loop, and it is usable within 113 ns of the release
-of power-down at every corner.
+of power-down at every corner (wake row of the results below).
 
 ## Block diagram
 
@@ -39,7 +39,7 @@ with temperature and code unlike the others.
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | vinp, vinn | input | differential input, 0.9 V common mode |
-| voutp, voutn | output | differential output, about 0.62 V common mode at tt |
+| voutp, voutn | output | differential output, 0.62 V common mode at tt (model parameter run at tt on fde1960) |
 | iref | input | 50 uA PTAT reference current at 27 C, sunk into the pin |
 | code4 to code0 | input | bandwidth code, code4 the most significant |
 | pd | input | power-down when high |
@@ -70,7 +70,7 @@ You trim each part once on the tester, at 27 C and 1.8 V:
    part lies outside the trim range.
 
 A higher code gives more bias current and a higher bandwidth. One code step
-moves the bandwidth by about 1.8 %. Hold the stored code at every supply and
+moves the bandwidth by about 1.8 % (`make sweeps` on fde1960, tt, code 16). Hold the stored code at every supply and
 temperature; the filter tracks them on its own.
 
 ## Power-down and wake
@@ -143,7 +143,8 @@ with real tones at the trim condition, holds the code at the corner's own
 supply and temperature, and reads the bandwidth and the HD3 at 250 MHz. The
 sign-off confirms each code it chooses on the transistors. The model holds
 the bandwidth to the transistors within 0.22 % at every corner, and its HD3 at 80 MHz
-within 0.4 dB at tt and ff and 2.1 dB at ss. Its HD3 at 250 MHz is not a
+within 0.4 dB at tt and ff and 2.1 dB at ss (the model bench's parameter runs
+at each corner on the cells of fcd02aa, code 16, against the same transient). Its HD3 at 250 MHz is not a
 transistor figure: the cubic is fitted at 80 MHz and referred to each
 section's input, so the model cannot show the distortion born inside
 section 3 at its resonance. There the model reads -118.7 dBc at tt while the
