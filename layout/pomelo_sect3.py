@@ -11,7 +11,7 @@ DEVICES = {
     "xswitchd": ("p", 20, 0.15, 2),
     "xsourced": ("p", 20, 0.5, 2),
     "xcascoded": ("p", 40, 0.5, 4),
-    "xfeedback": ("n", 24, 0.25, 4),
+    "xfeedback": ("n", 24, 0.18, 4),
     "xswitcho": ("p", 400, 0.15, 40),
     "xsourceo": ("p", 400, 0.5, 40),
     "xcascodeo": ("p", 600, 0.5, 60),
@@ -21,7 +21,7 @@ DEVICES = {
 }
 
 # capacitor units of one half, and the unit's side
-CAPACITORS = {"xc1": 4, "xc2": 87}
+CAPACITORS = {"xc1": 5, "xc2": 92}
 CAP_UNIT = 5.4
 
 # source, drain and gate of each device in one half
