@@ -13,7 +13,7 @@ xcascoded d pcas middled vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.60 as
 * feedback device
 * M2 is an nfet to vss, so d sits one Vgs above vss and M1 gains headroom
 * as the input common mode falls at the fast corner and rises at the slow one.
-xfeedback o gate vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ short, so its Vdsat leaves o room at ff, its Vgs lifts d at ss and its gate stays near a fifth of C1
+xfeedback o gate vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ shortest channel: its lower Vdsat keeps Q at ff, where o sits lowest, and its gate stays near a sixth of C1
 
 * output current source, 40 units
 xswitcho railoutput pd vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=116.00 as=116.00 pd=800.58 ps=800.58 $ header of the 40 output units, drop under 10 mV
@@ -29,12 +29,12 @@ xclampo o pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * C1 and C2 are arrays of one matched MIM unit of 5.4 um, so that their ratio,
 * which sets Q, holds over the capacitor corners. The units are sized against
 * the wiring of the drawn cell, about 45 fF on d and 350 fF on o.
-xc1_1 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C1 4 units, 0.25 pF, f3 placed against f1 and f2 in the whole filter
+xc1_1 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C1 5 units, 0.31 pF, scaled with gm2 so that f3 keeps its code against f1 and f2
 xc1_2 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc1_3 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc1_4 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc1_5 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc2_1 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C2 87 units, 5.4 pF, Q near 6.7 at tt so that ff keeps its margin
+xc2_1 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C2 92 units, 5.7 pF, Q between 6.2 and 6.6 over the corners
 xc2_2 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_3 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_4 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4

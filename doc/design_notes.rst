@@ -883,6 +883,119 @@ device of the n and p paths of a pair at a few tens of um2, with the core
 rail and the p-share rail scaled with the shares, and the retrim checked at
 ss and ff as well as tt. The attempt 3 netlist is not in the tree.
 
+Section 3 centred over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Section 3 read Q3 6.76, 6.73 and 5.94 alone (ss, tt, ff) and 5.89 in the
+filter at fast_hot_low, so ff sat 1.3 % inside the row. Operating points
+of the section alone (``signoff sim signoff/pomelo_sect3.toml sect3
+--schematic`` with an operating-point print added in a copy of the bench,
+half p at the held code) show where the damping comes from. With the
+conductance gd at d and go at o,
+Q = sqrt(gm1 gm2 C1 C2)/(C1 (gm1 + go) + C2 gd), so go/gm1 and
+(C2/C1) gd/gm1 add to the 1 of the ideal cell:
+
+=================================== ======== ======== ========
+figure, third cut, schematic        ss       tt       ff
+=================================== ======== ======== ========
+input (V)                           1.48     1.27     1.04
+d (V)                               0.967    0.951    0.929
+o (V)                               0.760    0.612    0.437
+M1 Vds (V)                          0.207    0.339    0.492
+gm1 (mS)                            0.98     0.91     0.79
+gds1 (uS)                           21.8     15.1     11.6
+M2 Vds - Vdsat (V)                  0.60     0.41     0.20
+gm2 (mS)                            6.70     5.95     5.28
+gds2 (uS)                           164      217      362
+go/gm1                              0.17     0.24     0.46
+output source Vds - Vdsat (mV)      27       64       114
+Q3 alone                            6.52     6.66     6.16
+=================================== ======== ======== ========
+
+The drop at ff is M2's drain conductance. o is the input less M1's Vgs and
+falls by 0.32 V from ss to ff, and at ff M2 keeps only 0.2 V above its
+Vdsat, so go/gm1 doubles. The output source and its cascode are not the
+cause: the cascoded source's output conductance is a few uS, though the
+source itself keeps only 27 mV of Vds - Vdsat at ss (pcas sits 0.19 V below
+pbias there). The other end is M1: at ss d - o is 0.21 V, and M1, in weak
+inversion, loses its drain resistance quickly below about 0.15 V.
+
+d sits at M2's Vgs at every corner and o follows the input, so the two
+devices share one window. M1's Vds plus M2's Vds is M2's Vgs, and what is
+left of it for margins is about M2's Vgs at ss less its Vdsat at ff,
+0.74 V for 24/0.25 um. Single-device reads at 0.95 mA (plain ngspice, tt
+27 C, ss -40 C, ff 85 C) put that sum within 0.67 to 0.80 V for every M2
+from 16/0.15 to 60/0.5 um. A longer M2 lowers gds2 at a fixed Vds but
+raises its Vdsat and lowers its Vgs, so in the circuit it gained nothing.
+
+Trials on section 3 alone (schematic, trimmed on its own f0, input moved
+about the corner's common mode):
+
+================================= ==== ====== ====== ==== ===========
+change                            ss   ss+0.1 ff-0.1 ff   codes ss/ff
+================================= ==== ====== ====== ==== ===========
+third cut, M2 24/0.25, C1 4 units 6.52 4.60   5.12   6.16 21/7
+M2 20/0.35                        6.18 5.77   2.51   4.29 31/15
+M1 current 3 units, C2 x1.5       6.44 4.92   5.14   6.24 24/7
+M2 28/0.3                         6.42 4.01   4.89   6.03 22/8
+M2 24/0.18, C1 4 units            5.97 2.11   6.24   6.84 15/3
+M2 24/0.18, C1 5 units            5.90 3.15   5.67   6.35 20/5
+M2 24/0.18, C1 5 units, M1 40/0.5 6.97 3.75   6.24   7.42 23/7
+================================= ==== ====== ====== ==== ===========
+
+A weaker M2 (20/0.35) forces the search to higher codes, and the larger
+current then lifts M2's Vdsat at ff. The shortest M2 has the lowest Vdsat
+for its Vgs (0.187 V at ff against 0.232 V), so it holds Q at ff, but its
+larger gm2 first moved f3 up and the search down to code 3 at ff. C1 is
+therefore scaled with gm2, from 4 to 5 units, which puts the codes back.
+A longer M1 raises Q by lowering gd, but it puts M1's transit pole near
+15 f0, which the quasi-static models do not show, so M1 stays at 0.35 um.
+
+The change kept is M2 at 24/0.18 um, C1 at 5 units and C2 at 92 units
+(``signoff run signoff/pomelo_sect3.toml``, DRC, LVS and extraction clean,
+and the loop bench on the whole filter, section 3 extracted):
+
+================================== ===== ===== ===== ==============
+figure                             ss    tt    ff    fast_hot_low
+================================== ===== ===== ===== ==============
+code, whole filter                 25    16    9     9
+f3 in the filter (MHz)             246.1 254.8 255.0 253.3
+Q3 in the filter                   6.25  6.62  6.24  6.12
+inner margin in the filter (deg)   8.61  7.99  8.46  8.66
+Q3 alone                           6.23  6.62  6.22
+inner margin alone (deg)           8.62  8.02  8.55
+================================== ===== ===== ===== ==============
+
+The spread over the corners fell from 13.8 % to 6.4 %. Q3 alone with the
+input moved (extracted, codes held from each corner's own search):
+
+=========== ====== ======= ==== ======= ======
+corner      -0.1 V -0.05 V 0    +0.05 V +0.1 V
+=========== ====== ======= ==== ======= ======
+ss (1.48 V) 6.59   6.47    6.23 5.69    4.33
+tt (1.27 V) 6.56   6.62    6.62 6.54    6.33
+ff (1.04 V) 5.35   5.88    6.22 6.44    6.55
+=========== ====== ======= ==== ======= ======
+
+Section 3 holds the q row for inputs from 1.17 to 1.37 V at tt, up to about
+1.51 V at ss and down to about 0.99 V at ff. It does not hold a move of
+0.1 V at ss upwards or at ff downwards, and the third cut did not either
+(5.32 and 4.70). A section 2 output lower at ss or higher at ff is
+welcome; the range above is what section 2 must deliver.
+
+Over the fixed-seed mismatch run of section 3 alone (``signoff sim
+signoff/pomelo_sect3.toml sect3 --corner tt --samples 30``, extracted, each
+sample trimmed on its own f0) Q3 reads 6.53 to 6.62 with a sigma of 0.023,
+the inner margin 7.98 to 8.07 degrees and the code 14 to 19. The loop bench
+was not run over mismatch.
+
+The output source keeps only 27 mV of Vds - Vdsat at ss, because pcas sits
+0.19 V below pbias there (0.26 V at tt, 0.33 V at ff), while its cascode keeps
+0.63 V at ss. The p units want pcas about 0.3 V below pbias at every corner
+(their Vdsat, 0.16 to 0.19 V, plus 0.1 V), and the cascodes of d and o have
+room for it at ss and ff, so a pcas taken from the coded line should hold
+that offset.
+
 Real-number model
 ~~~~~~~~~~~~~~~~~
 
