@@ -14,6 +14,7 @@ ac dec 200 1meg 2g
 echo "atten_528_db = $&response_atten_528"
 echo "ripple_db = $&response_ripple"
 echo "bw_mhz = $&response_bw_mhz"
+echo "gain_db = $&response_reference"
 
 * keep the response for the datasheet plots
 let response_phase = 180/pi*cph(v(voutp) - v(voutn))
