@@ -11,7 +11,7 @@ xfollower top in x x sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=4
 xsink x nbias vss vss sky130_fd_pr__nfet_01v8 w=92 l=0.5 nf=23 ad=26.68 as=26.68 pd=197.34 ps=197.34 $ 23 units, IBN 0.58 mA
 
 * cross-coupled feedback
-xfeedback x cross y y sky130_fd_pr__pfet_01v8 w=40 l=0.2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ gm/gds near 33, so the section loses under 0.3 dB; l=0.15 gave 7.9 and cost 1.8 dB of passband gain
+xfeedback x cross y y sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ dense for linearity, m near 0.92 with 14 source units
 
 * output source
 * No cascode here because y at ss leaves no room for one, and Q1 hardly
@@ -24,8 +24,8 @@ xclampy y pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xclampx x pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on x
 
 * filter capacitors
-xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=56.34 l=56.34 $ C1 6.4 pF, tuned for 100.5 MHz at tt, code 16
-xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=39.76 l=39.76 $ C2 3.2 pF, tuned for Q 0.68 at tt, code 16
+xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=53.13 l=53.13 $ C1 5.7 pF, tuned for 100.5 MHz at tt
+xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=41.51 l=41.51 $ C2 3.4 pF, tuned for Q 0.68 at tt
 
 * estimated wire load
 * The follower's isolated p-well is taken as 14 um by 6 um over deep n-well

@@ -1097,3 +1097,128 @@ The group delay of the trimmed filter at tt, from the ac bench's response
 (``signoff sim`` on fde1960, code 16), is 2.86 ns at 10 MHz, 3.26 ns at
 100 MHz, 4.17 ns at 200 MHz and peaks at 11.9 ns at 252 MHz, at section 3's
 resonance.
+
+Fourth cut: sections 1 and 2
+----------------------------
+
+These trials aimed section 2's harmonic and the passband gain. None of them
+is kept: the cells stay those of a7a8908. Unless a line names another run,
+whole-filter figures come from ``signoff sim`` of the bench at the corner
+with section 3 extracted, on a configuration copy that points at the trial
+cells. Device currents come from a copy of the
+hd3 run at a fixed code (tt, code 16), which saves each device's own ``id``.
+
+Where section 2's harmonic is born
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The amplitude of each device's 80 MHz current against its bias, on the
+cells of a7a8908 (half p, tt, code 16):
+
+================= ======== ========== ====== ====== ========
+device            I (uA)   swing (uA) ratio  gm/I   gm/gds
+================= ======== ========== ====== ====== ========
+section 1 M1      177      148        0.84   12.3   24
+section 1 M2      376      88         0.23   6.8    8.0
+section 1 sink    553      35         0.06   10.3   5.7
+section 2 M1      265      34         0.13   12.3   37
+section 2 M2      477      113        0.24   13.9   38
+section 2 sink    742      9          0.01   11.2   41
+================= ======== ========== ====== ====== ========
+
+Section 2's M1 carries far less than the sum of its capacitor currents,
+because the currents of C1 and C2 are nearly in antiphase at 80 MHz. M2
+carries C2's whole current on IBP at a gm/I of 13.9, so its Vsg error is
+the largest one in section 2, and it reaches the output lifted by
+|1 + jw C1/gm1|. At fixed f0 and Q, M2's current ratio goes as
+(w/w0) (gm2/IBP) sqrt(n/m) times the swing of y. gm2/IBP is held by the
+level plan, since y sits one Vsg above x, x must keep the sink in saturation
+at ff and y must keep the IBP source in saturation at ss. What remains is
+m: a weaker M1 or a larger IBP raises m, lowers n towards 1 and cuts C2
+against gm2.
+
+The hd3 bench now splits the output harmonic into the share born in each
+section. It takes the 240 MHz phasor at each section output from the
+transient and carries it to the output with the small-signal gain of the
+later sections at 240 MHz, so the three shares add up to the output
+harmonic exactly. On a7a8908 the ss corner reads -57.8 dBc from shares of
+-40.7 dBc (section 1), -43.1 dBc (section 2) and -52.2 dBc (section 3): the
+pass at ss is a cancellation, and section 1's sink sits 0.028 V inside
+triode at the trough.
+
+HD3 attempts of the fourth cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each trial was retuned at tt, code 16, on a plain ngspice copy of the whole
+filter (fit of each section as in the loop bench) and then run through the
+sign-off where the table says so. HD3 in dBc, 400 mVpp at 80 MHz, with each
+section's share at the output in parentheses (section 1, 2, 3):
+
+================================================ ===================== ===================== =====================
+trial                                            tt                    ss                    ff
+================================================ ===================== ===================== =====================
+a7a8908 as kept                                  -34.6 (-44.9 -38.0    -57.8 (-40.7 -43.1    -37.1 (-44.1 -42.5
+                                                 -61.5)                -52.2)                -61.5)
+6: section 1 M2 40/0.2, C1 and C2 retuned,       -31.6, section 2      --                    --
+section 2 unchanged (copy at code 16)            output at 1.40 V
+7: and section 2 M2 160 or 200/0.2 with 32 IBP   not run, section 2    --                    --
+and 43 sink units                                output at 1.47 V
+8: section 2 M1 7/0.2 (m 3.3), C1 and C2         -35.0 (-41.9 -39.9    -37.2 (-43.4 -33.8    --
+retuned                                          -62.2)                -64.0)
+9: and IBP 27 units, sink 38 units, M2 480/0.2   -35.8 (-39.5 -41.3    -29.3 (-43.2 -27.6    -35.5 (-36.7 -40.1
+(m 5.0), C1 and C2 retuned                       -65.7)                -50.0)                -61.9)
+================================================ ===================== ===================== =====================
+
+Trial 6 gives back 1.8 dB of passband gain (-5.18 to -3.42 dB at tt, code
+16), but the larger drive raises section 2's harmonic by 3 dB, and section
+1's taller y lifts section 2's output by 0.13 V, which section 3's input
+window does not take. Trial 7 used that level for a denser M2; the output
+rose further, because x and y move together. Trial 8 takes the level up in
+a dense section 2 M1 instead and raises m, which cuts M2's swing from 0.29
+to 0.20 of IBP. Trial 9 adds 0.45 mA to section 2 for m near 5 and cuts it
+to 0.15.
+
+At tt trial 9 reads a passband gain of -3.66 dB, 0.55 dB
+of ripple, 57.9 dB at 528 MHz and 262.3 MHz at code 15. The trim holds at
+codes 24 (ss) and 8 (ff) with 258.5 to 263.0 MHz over the supply and
+temperature crossings. It is not kept, for four reasons:
+
+- The loop bench can no longer fit section 2. With gm1 near 2 mS, section
+  3's input current, which peaks near f3, bends section 2's response, and
+  the fit over 1 to 210 MHz misses by 6.6 %. The run is voided, so q3,
+  both margins and the core margin give no value. The same log reads
+  ring margin 4.74 dB, Q3 6.76, inner margin 6.8 degrees and core margin
+  51.8 degrees at tt, code 15.
+- The ripple over the mismatch run is worse (0.50 to 2.78 dB, 7 of 30
+  above 1.5 dB, against 4 of 30), because IBN/I1 rose from 2.8 to 3.7 and
+  lifts the line mismatch into I1 by that much.
+- At ss, section 2's own share rises to -27.6 dBc, although every device of
+  section 2 keeps Vds - Vdsat of 0.007 V or more at the trough. The cause
+  was not isolated by a run. The dense M1 runs at its lowest gm/I at ss,
+  -40 C, where m and the retuned n move furthest from their tt values.
+- Section 1's share is now the larger one at tt (-39.5 dBc). Its sink
+  leaves saturation at the trough at every corner (-0.009 V at tt), and
+  its M1 swings 0.87 of its bias.
+
+The trimmed response rises 4.1 dB above its 10 MHz level at 250 MHz in
+trial 9 against 1.5 dB in a7a8908 (tt, code 16, plain copy), so trial 9 also
+moves away from the prototype above 200 MHz.
+
+Runs on the trial 9 cells: hd3 at tt, ss and ff, trim at ss and ff, ac at tt
+(with its mismatch run) and loop at tt. Supply, wake and the loop at ss and
+ff were not run. Trial 8 ran hd3 at tt and ss only.
+
+What limits HD3
+~~~~~~~~~~~~~~~
+
+Both sections are bound by the level chain. Section 2's M2 density is fixed
+by y - x, which the IBP source at ss and the sink at ff pin near 0.9 V at
+tt, so its swing can only fall through m, and a large m leaves gm1 so small
+that section 3's input current bends section 2's response and the bias
+mismatch is lifted harder into I1. Section 1's M1 sits 0.9 V below its
+fixed input with a sink that needs about 0.11 to 0.14 V of Vdsat, so its
+sink leaves saturation at the trough at tt and ss whatever the section 2
+design, and its share falls to about -40 dBc once section 1 stops losing
+gain. A row of -42 dBc at every corner therefore needs a change beyond the
+unit counts and capacitors of the two folded cells: a sink unit of lower
+Vdsat on section 1's line, a section 2 output level that does not carry
+M2's Vsg, or a section 3 window that takes a higher input.
