@@ -1222,3 +1222,22 @@ gain. A row of -42 dBc at every corner therefore needs a change beyond the
 unit counts and capacitors of the two folded cells: a sink unit of lower
 Vdsat on section 1's line, a section 2 output level that does not carry
 M2's Vsg, or a section 3 window that takes a higher input.
+
+HD3 at 250 MHz and 500 mVpp on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim benches/design/pomelo_design.toml hd3_250`` runs the hd3
+bench with a 500 mVpp tone at 250 MHz (deck ``benches/design/hd3_250.sp``)
+on the cells of a7a8908, section 3 extracted:
+
+====== ===== ============== ============= ==========================
+corner code  fundamental    HD3           section 3 share
+====== ===== ============== ============= ==========================
+tt     16    98.3 mV        -40.9 dBc     -40.9 dBc
+ss     25    77.8 mV        -41.6 dBc     -41.6 dBc
+ff     9     92.8 mV        -44.7 dBc     -44.7 dBc
+====== ===== ============== ============= ==========================
+
+Sections 1 and 2 give -97 dBc or less at the output, since their 750 MHz
+harmonic passes section 3's stopband. The whole harmonic is born in section
+3 at its resonance.
