@@ -23,8 +23,8 @@ xobserve_m1p sense_dp sense_inp sense_op sense_op sky130_fd_pr__nfet_01v8 w=4 l=
 xobserve_m1n sense_dn sense_inn sense_on sense_on sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * M2 from o to vss
-xobserve_m2p sense_op sense_dp 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xobserve_m2n sense_on sense_dn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xobserve_m2p sense_op sense_dp 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xobserve_m2n sense_on sense_dn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * output source and its cascode
 xobserve_sourcep sense_middlep sense_pbias sense_railp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
