@@ -996,6 +996,146 @@ The output source keeps only 27 mV of Vds - Vdsat at ss, because pcas sits
 room for it at ss and ff, so a pcas taken from the coded line should hold
 that offset.
 
+Bias block with folded p lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias block is now written by hand from a few unit subcircuits. A DAC
+unit (pfet 4/2 um) and its drain-side code switch form
+``pomelo_bias_dac1``, and ``pomelo_bias_dac2`` to ``pomelo_bias_dac16``
+instantiate it twice per level, so every unit is its own instance and its
+own mismatch draw. The repeated shares, mix diodes and reference units use
+the same binary groups (``pomelo_bias_nfet2`` to ``pomelo_bias_pfet16``).
+The CTAT core, its follower mirror and the loop-bench break in
+``pomelo_bias_open`` are unchanged.
+
+Each line pair has one mix and one DAC bank, on the n side. The p line of
+the pair is folded from its n line: ``pomelo_bias_fold1`` holds a section
+sink unit (nfet 4/0.5 um with its 4/0.5 um cascode on ncas) on the n line,
+feeding a section source unit (pfet 10/0.5 um with its 10/0.15 um header and
+a 10/0.5 um cascode on pcas) as a diode. An error of the reference, the mix
+or the bank then moves IBN and IBP of a folded section alike and is trimmed
+out, and only the fold and the p diode are lifted into I1.
+
+================ =========================================== ==============
+line             made from                                    unit at tt
+================ =========================================== ==============
+nbias            18 + code bank units into 2 sink units       24.67 uA
+pbias            8 fold units on nbias                        24.62 uA
+nbias1           22 + code bank units into 1 sink unit        24.88 uA
+pbias1           8 fold units on nbias1                       24.84 uA
+pcas             1 sink unit on nbias into a 1.5/0.5 um pfet  0.305 V
+ncas             16 PTAT units into a 0.84/1.2 um nfet        1.06 V
+================ =========================================== ==============
+
+Unit currents are from ``bias_dc.sp`` (tt, 27 C, 1.8 V, code 16), against
+24.70, 24.70, 24.91 and 24.67 uA before. pcas now follows the code, so the
+section sources keep 89 mV over Vdsat at tt, 64 mV at ss, -40 C and 1.71 V
+and 111 mV at ff, 85 C and 1.89 V at code 16 (59 mV before). The block's
+own cascodes (bank, ncas source) stay on a PTAT level of their own
+(``cascode``), because a bank cascode on the coded pcas would close a loop
+through nbias that can hold itself off.
+
+Section 1's pbias1 now has section 1's n slope (k = 1.0, not 0.95), because
+the fold copies nbias1. The n-to-p ratio no longer moves with process or
+code: before, pbias/nbias read 1.04 at ss and 0.93 at ff (27 C, code 16)
+and fell by 2 % from code 0 to 28, and now reads 0.996 to 0.998 everywhere.
+
+Mismatch of the lines
+^^^^^^^^^^^^^^^^^^^^^
+
+``benches/design/bias_mismatch.sh`` runs ``bias_mismatch.sp`` over 30 fixed
+seeds (tt_mm, 27 C, code 16): the block alone, loaded by copies of the
+section units at their own x and y (section 1: 23 sinks at 0.19 V and 14
+sources at 1.13 V; section 2: 29 sinks at 0.35 V and 18 sources at 1.25 V,
+both counts parameters of the deck). Each sample is read twice, once on the
+block's lines and once with the same devices on the nominal line levels, so
+the block's own share is their difference.
+
+========= ======== ============ ============ ============
+section   I1       sigma(I1)    loads alone  block share
+========= ======== ============ ============ ============
+1         187 uA   5.81 %       2.41 %       4.50 %
+2         275 uA   4.03 %       1.43 %       3.82 %
+========= ======== ============ ============ ============
+
+The block share still holds the error of each n chain (nbias1 against nbias
+spreads by 3.7 % in unit current), which is common to IBN and IBP of its
+section. 8 fold units give about 2.8 % (section 2) and 3.7 % (section 1)
+after that is taken out, above the 2 % aimed at. Each fold unit draws 25 uA,
+so 2 % needs about 12 units a fold and 0.6 mA for the two folds.
+
+On the whole filter (``signoff sim`` ac, tt, 30 samples, section 3 extracted)
+the ripple reads 0.51 to 1.507 dB, one sample 7 mdB above 1.5 dB and the
+next worst 1.10 dB, against 0.51 to 2.26 dB with 4 over before.
+
+Whole filter
+^^^^^^^^^^^^
+
+``signoff sim`` on the trim, ac and loop benches, section 3 extracted:
+
+======== ===== ========= ======== ============ ============ ============ ======= =======
+corner   code  bw MHz    ripple   f1 / Q1      f2 / Q2      f3 / Q3      ring 2  core
+======== ===== ========= ======== ============ ============ ============ ======= =======
+tt       16    262.2     0.55 dB  101.7/0.679  191.5/1.71   252.3/6.76   6.27    51.9
+ss       26    261.0     1.55 dB  106.0/0.692  194.1/1.68   246.7/7.00   6.38    54.6
+ff       9     265.2     0.78 dB  104.8/0.652  190.0/1.70   259.2/6.11   6.21    52.4
+======== ===== ========= ======== ============ ============ ============ ======= =======
+
+The bandwidth holds over -40 to 85 C and 1.71 to 1.89 V with the held code
+(260.0 to 262.5 MHz at tt, 259.8 to 264.1 at ss, 262.8 to 266.0 at ff).
+
+Supply, wake and power-down
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``bias_dc.sp`` now reads every line at codes 0, 3, 16, 28 and 31, at -40,
+27 and 85 C and at 1.71, 1.8 and 1.89 V. The largest move from 1.71 to
+1.89 V over codes 3 to 28 is:
+
+======== ============ ============ ============ ============
+corner   nbias        pbias        nbias1       pbias1
+======== ============ ============ ============ ============
+tt       0.63 %       0.93 %       0.23 %       0.57 %
+ss       0.75 %       1.11 %       0.26 %       0.60 %
+ff       0.57 %       0.96 %       0.21 %       0.60 %
+======== ============ ============ ============ ============
+
+At code 16 the worst is 0.61 % (pbias, ss, 85 C). Every line moves by more at
+high codes, where the bank runs short of headroom under its cascode, and
+the p lines add 0.2 to 0.4 % from the output conductance of the cascoded
+copy. This misses the 0.5 % aimed at above code 16.
+
+The block draws 568 uA at tt (274 uA before), 400 uA of it in the two folds,
+and the whole filter 5.24 mA at tt and 5.37 mA at ff (supply bench). Power-down
+current is 0.038 uA at ff, 85 C (0.026 uA of it in the block). The CTAT core
+keeps 51.9, 54.6 and 52.4 degrees at tt, ss and ff.
+
+The wake bench reads 160.0 ns at ss (109.5 ns before) and 130.0 ns at ff,
+so the wake row is missed at ss. ``bias_wake.sp`` at ss, -40 C, 1.71 V,
+code 16 shows why: nbias settles in 70 ns, but pbias, pbias1 and pcas follow
+it through the folds and settle in 118, 114 and 120 ns, and ncas in 97 ns.
+The old p lines were charged by their own banks, whose mix nodes were
+clamped fully on in power-down. A cascode level with 16 sinks instead of 4
+did not help (ncas 113 ns).
+
+Design failures met on the way
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+- With the p shares gone the core rail carried less current, so its drop
+  no longer matched the ncas rail and ncas fell from 1.066 to 1.001 V, which
+  took 6 % off nbias. Fix: the ncas rail widened to 11 um and the cascode
+  level's rail narrowed to 2.8 um, so each drop matches the core rail's.
+- A cascode level diode scaled by width for a quarter of the current
+  (1.12/1 um) sat 0.13 V high and left the banks 0.16 V. Fix: 1.12/1.8 um,
+  0.38 V as before.
+- A pcas diode of 2.5/0.5 um left the section sources 7 mV over Vdsat.
+  Fix: 1.5/0.5 um.
+- The ripple at ss rose from 0.80 to 1.55 dB. Cause: the sections' unit
+  counts were tuned against the old n-to-p ratio, which rose by 4 % at ss and
+  fell by 7 % at ff. With the ratio held, section 1's I1 is about 6 % higher
+  at ss, f1 reads 106.0 MHz (97.9 before) and Q2 1.68 (1.87 before). Not
+  fixed in the block, because the ratio drift was itself an error that the
+  counts had absorbed. The sections must be retuned for a fixed ratio.
+
 Real-number model
 ~~~~~~~~~~~~~~~~~
 

@@ -66,46 +66,33 @@ let vds_p = v(vddl) - v(midpbias)
 let margin_n = v(midnbias) - @m.xunitnbias.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_p = v(vddl) - v(headpbias) - 0 + v(headpbias) - v(midpbias) - abs(@m.xunitpbias.msky130_fd_pr__pfet_01v8[vdsat])
 print v(nbias) v(pbias) v(nbias1) v(pbias1) v(ncas) v(pcas) vds_n vds_p margin_n margin_p
-print v(xbias.mixnbias) v(xbias.mixpbias) v(xbias.mixnbias1) v(xbias.mixpbias1) v(xbias.ptatp) v(xbias.ctatp) v(xbias.ctatn) v(xbias.ctatgate) v(xbias.ctatloop)
 
-* code sweep at 27 C
-foreach step 0 3 16 28 31
-  let bit4 = floor($step/16)
-  let bit3 = floor($step/8) - 2*floor($step/16)
-  let bit2 = floor($step/4) - 2*floor($step/8)
-  let bit1 = floor($step/2) - 2*floor($step/4)
-  let bit0 = $step - 2*floor($step/2)
-  alter vcode4 dc = bit4*1.8
-  alter vcode3 dc = bit3*1.8
-  alter vcode2 dc = bit2*1.8
-  alter vcode1 dc = bit1*1.8
-  alter vcode0 dc = bit0*1.8
-  op
-  let unit_nbias = i(vprobenbias)*1e6
-  let unit_pbias = i(vprobepbias)*1e6
-  let unit_nbias1 = i(vprobenbias1)*1e6
-  let unit_pbias1 = i(vprobepbias1)*1e6
-  echo code $step nbias $&unit_nbias pbias $&unit_pbias nbias1 $&unit_nbias1 pbias1 $&unit_pbias1
-end
-
-* temperature and supply at code 16
-alter vcode4 dc = 1.8
-alter vcode3 dc = 0
-alter vcode2 dc = 0
-alter vcode1 dc = 0
-alter vcode0 dc = 0
+* every line at five codes, three temperatures and three supplies
 foreach celsius -40 27 85
   option temp=$celsius
-  foreach volts 1.71 1.8 1.89
-    alter vbias dc = $volts
-    alter vload dc = $volts
-    op
-    let unit_nbias = i(vprobenbias)*1e6
-    let unit_pbias = i(vprobepbias)*1e6
-    let unit_nbias1 = i(vprobenbias1)*1e6
-    let unit_pbias1 = i(vprobepbias1)*1e6
-    let reference = -i(vrefsupply)*1e6
-    echo corner temp $celsius supply $volts nbias $&unit_nbias pbias $&unit_pbias nbias1 $&unit_nbias1 pbias1 $&unit_pbias1 iref $&reference
+  foreach step 0 3 16 28 31
+    let bit4 = floor($step/16)
+    let bit3 = floor($step/8) - 2*floor($step/16)
+    let bit2 = floor($step/4) - 2*floor($step/8)
+    let bit1 = floor($step/2) - 2*floor($step/4)
+    let bit0 = $step - 2*floor($step/2)
+    foreach volts 1.71 1.8 1.89
+      alter vcode4 dc = bit4*$volts
+      alter vcode3 dc = bit3*$volts
+      alter vcode2 dc = bit2*$volts
+      alter vcode1 dc = bit1*$volts
+      alter vcode0 dc = bit0*$volts
+      alter vbias dc = $volts
+      alter vload dc = $volts
+      op
+      let unit_nbias = i(vprobenbias)*1e6
+      let unit_pbias = i(vprobepbias)*1e6
+      let unit_nbias1 = i(vprobenbias1)*1e6
+      let unit_pbias1 = i(vprobepbias1)*1e6
+      let supply_ua = -i(vbias)*1e6
+      let margin_p = v(vddl) - v(midpbias) - abs(@m.xunitpbias.msky130_fd_pr__pfet_01v8[vdsat])
+      echo line temp $celsius code $step supply $volts nbias $&unit_nbias pbias $&unit_pbias nbias1 $&unit_nbias1 pbias1 $&unit_pbias1 current $&supply_ua margin_p $&margin_p pcas $&v(pcas)
+    end
   end
 end
 .endc
