@@ -81,6 +81,13 @@ x0 pline nline ncas pcas pd vdd vss pomelo_bias_fold2
 x1 pline nline ncas pcas pd vdd vss pomelo_bias_fold2
 .ends pomelo_bias_fold4
 
+* pcas unit, one coded sink unit into a pfet diode
+* The sink sits without its cascode, because pcas is too low to hold both.
+.subckt pomelo_bias_pcas1 pcas nbias rail vdd vss
+xsink pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one section unit, so pcas follows the code
+xdiode pcas pcas rail vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ leaves the sources about 90 mV over Vdsat at tt, 64 mV at ss
+.ends pomelo_bias_pcas1
+
 * CTAT core
 .subckt pomelo_bias_core vdd vss rail ptatp feed gate drive sense pd
 xbias gate ptatp rail vdd pomelo_bias_pfet4 width=4 length=2 $ ptatp units, 5 uA
@@ -140,7 +147,7 @@ xinverter0 code0_n code0 vdd vss pomelo_bias_inverter
 xrailcore railcore pd vdd pomelo_bias_rail width=16 $ drop under 10 mV
 xrailncas railncas pd vdd pomelo_bias_rail width=11 $ drop matched to the core rail
 xrailcascode railcascode pd vdd pomelo_bias_rail width=2.8 $ drop matched to the core rail
-xrailpcas railpcas pd vdd pomelo_bias_rail width=4
+xrailpcas railpcas pd vdd pomelo_bias_rail width=16 $ four pcas units
 xrailnbias railnbias pd vdd pomelo_bias_rail width=8
 xrailnbias1 railnbias1 pd vdd pomelo_bias_rail width=8
 
@@ -215,10 +222,13 @@ xpbiasfold pbias nbias ncas pcas pd vdd vss pomelo_bias_fold4
 xpbiasfold4 pbias nbias ncas pcas pd vdd vss pomelo_bias_fold4
 xclamppbias pbias pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the line to vdd
 
-* pcas from one coded sink unit
-* The sink sits without its cascode, because pcas is too low to hold both.
-xpcassink pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one section unit, so pcas follows the code
-xpcasdiode pcas pcas railpcas vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ leaves the sources about 90 mV over Vdsat at tt, 64 mV at ss
+* pcas from four coded sink units
+* Four units, not one, pull pcas down from the level its diodes reach before
+* nbias is up, so the p lines settle about 30 ns sooner at wake.
+xpcas0 pcas nbias railpcas vdd vss pomelo_bias_pcas1
+xpcas1 pcas nbias railpcas vdd vss pomelo_bias_pcas1
+xpcas2 pcas nbias railpcas vdd vss pomelo_bias_pcas1
+xpcas3 pcas nbias railpcas vdd vss pomelo_bias_pcas1
 xclamppcas pcas pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds every cascode on in power-down
 
 * nbias1 mix, k = 1.0: 11 PTAT and 3 CTAT shares into 20 bank units
