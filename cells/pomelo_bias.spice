@@ -231,7 +231,7 @@ xpcas2 pcas nbias railpcas vdd vss pomelo_bias_pcas1
 xpcas3 pcas nbias railpcas vdd vss pomelo_bias_pcas1
 xclamppcas pcas pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds every cascode on in power-down
 
-* nbias1 mix, k = 1.0: 11 PTAT and 3 CTAT shares into 20 bank units
+* nbias1 mix, k = 1.0: 11 PTAT and 3 CTAT shares into 31.9 bank units
 xnbias1ptat8 sharesnbias1 iref vss vss pomelo_bias_nfet8 width=1 length=2
 xnbias1ptat2 sharesnbias1 iref vss vss pomelo_bias_nfet2 width=1 length=2
 xnbias1ptat1 sharesnbias1 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -239,13 +239,20 @@ xnbias1ctat2 sharesnbias1 ctatn vss vss pomelo_bias_nfet2 width=0.5 length=2
 xnbias1ctat1 sharesnbias1 ctatn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnbias1sharecascode mixnbias1 ncas sharesnbias1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the shares against vdd
 xnbias1mix16 mixnbias1 mixnbias1 railnbias1 vdd pomelo_bias_pfet16 width=4 length=2
+xnbias1mix8 mixnbias1 mixnbias1 railnbias1 vdd pomelo_bias_pfet8 width=4 length=2
 xnbias1mix4 mixnbias1 mixnbias1 railnbias1 vdd pomelo_bias_pfet4 width=4 length=2
+xnbias1mix2 mixnbias1 mixnbias1 railnbias1 vdd pomelo_bias_pfet2 width=4 length=2
+xnbias1mixtrim mixnbias1 mixnbias1 railnbias1 vdd sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ trims the line to 25 uA a section unit
 xkicknbias1 mixnbias1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the mirror fully on
 
-* nbias1 DAC bank, 22 fixed and 31 coded units, 0.66 uA a unit at code 16
+* nbias1 DAC bank, 44 fixed and 31 coded units, 0.41 uA a unit at code 16
+* The wide fixed part lets the code move section 1 less than sections 2 and
+* 3, because section 1 runs fast against them at the slow corner, which
+* trims to a high code, and slow at the fast corner.
 xnbias1fixed16 sumnbias1 mixnbias1 railnbias1 pd vdd pomelo_bias_dac16
+xnbias1fixed16b sumnbias1 mixnbias1 railnbias1 pd vdd pomelo_bias_dac16
+xnbias1fixed8 sumnbias1 mixnbias1 railnbias1 pd vdd pomelo_bias_dac8
 xnbias1fixed4 sumnbias1 mixnbias1 railnbias1 pd vdd pomelo_bias_dac4
-xnbias1fixed2 sumnbias1 mixnbias1 railnbias1 pd vdd pomelo_bias_dac2
 xnbias1code0 sumnbias1 mixnbias1 railnbias1 code0_n vdd pomelo_bias_dac1
 xnbias1code1 sumnbias1 mixnbias1 railnbias1 code1_n vdd pomelo_bias_dac2
 xnbias1code2 sumnbias1 mixnbias1 railnbias1 code2_n vdd pomelo_bias_dac4

@@ -24,8 +24,8 @@ xclampy y pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xclampx x pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on x
 
 * filter capacitors
-xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=53.13 l=53.13 $ C1 5.7 pF, tuned for 100.5 MHz at tt
-xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=41.51 l=41.51 $ C2 3.4 pF, tuned for Q 0.68 at tt
+xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=54.18 l=54.18 $ C1 5.9 pF, f1 placed against f2 and f3 over the corners
+xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=42.33 l=42.33 $ C2 3.6 pF, keeps Q 0.68 with C1
 
 * estimated wire load
 * The follower's isolated p-well is taken as 14 um by 6 um over deep n-well
