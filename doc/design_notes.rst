@@ -1381,3 +1381,184 @@ ff     9     92.8 mV        -44.7 dBc     -44.7 dBc
 Sections 1 and 2 give -97 dBc or less at the output, since their 750 MHz
 harmonic passes section 3's stopband. The whole harmonic is born in section
 3 at its resonance.
+
+Sections placed for the folded bias block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the folded bias block the n-to-p ratio of each line pair no longer
+moves with process, and the ripple at ss rose to 2.27 dB (ac bench, ss,
+commit b0945ab, section 3 extracted). The loop bench fits on the same
+commit show where it comes from:
+
+======== ===== ============ ============ ============ ==========
+corner   code  f1 / Q1      f2 / Q2      f3 / Q3      ripple
+======== ===== ============ ============ ============ ==========
+tt       16    101.7/0.679  191.4/1.70   252.4/6.65   0.52 dB
+ss       27    107.9/0.691  197.3/1.68   244.0/6.47   2.27 dB
+ff       9     104.8/0.652  189.6/1.70   263.4/6.28   1.11 dB
+======== ===== ============ ============ ============ ==========
+
+The ripple column at tt and ff is computed from the fitted biquads (the ac
+bench at ss reads 2.27 dB against 2.28 dB from its fit). The same loop run at
+ss with 27 C and 1.8 V reads f1/f3 of 0.446 and f2/f3 of 0.813, against
+0.442 and 0.809 at -40 C and 1.71 V, so the spread comes with the process,
+not with temperature or supply. At ss sections 1 and 2 run about 10 % and
+7 % fast against section 3, and at ff section 2 runs 5 % slow. The old
+block hid this because its separate p chains drifted by +4 % at ss and
+-7 % at ff, which lowered I1 = IBN - IBP at ss and raised it at ff.
+
+Common changes to the unit counts or capacitors move every corner alike and
+cannot take the spread out. Fitted biquads scaled by common factors on f1,
+f2 and Q2 leave at best 1.55 dB at ss and ff. The trim code, however, is
+tied to the process (27 at ss, 16 at tt, 9 at ff), so a section that tracks
+the code more weakly than the others falls back at ss and gains at ff.
+Section 1 has its own line pair, so its DAC bank can take a larger fixed
+part. With the code's step on nbias1 taken from 1/(22 + code) to
+1/(44 + code), the fitted biquads predict 0.94 dB at every corner once f1
+is lowered 4 % at tt.
+
+The change kept (commit e732d35):
+
+- nbias1's bank holds 44 fixed units instead of 22, and its mix diode 31.9
+  units instead of 20. With a 31.6-unit diode the section unit read
+  25.09 uA at tt, 27 C, code 16 (``bias_dc.sp``; 24.88 uA before), so the
+  trim device was widened from 6.4 to 7.5 um to bring it back to about
+  24.9 uA. The block deck was not rerun on the final width.
+- Section 1's C1 and C2 are both 4 % larger (5.87 and 3.58 pF).
+- Section 2 is unchanged. A trial that raised C2/C1 by 12 % took Q2 from
+  1.70 to 2.00 and the ripple at tt to 1.72 dB, so Q2 is far more sensitive
+  to the capacitor split than the square root of the ratio.
+
+Loop bench on the cells of e732d35, section 3 extracted:
+
+======== ===== ============ ============ ============ ======= ======= =====
+corner   code  f1 / Q1      f2 / Q2      f3 / Q3      ring 2  margin  core
+======== ===== ============ ============ ============ ======= ======= =====
+tt       17    99.3/0.679   195.3/1.71   256.5/6.62   6.26    7.72    51.9
+ss       28    98.3/0.694   200.0/1.69   247.0/6.48   6.32    7.86    54.6
+ff       8     105.1/0.652  184.2/1.70   258.0/6.37   6.23    8.12    52.4
+======== ===== ============ ============ ============ ======= ======= =====
+
+Ring 2 is the folded ring margin in dB, margin section 3's inner phase margin
+in degrees and core the bias core's phase margin in degrees. f1/f3 now reads
+0.387, 0.398 and 0.407 at tt, ss and ff (0.392 in the prototype), against
+0.403, 0.442 and 0.398 before. Section 2's spread (f2/f3 0.761, 0.810 and
+0.714) is unchanged and now sets the ripple at ff. Q2 sits near 1.70 at
+every corner, below the prototype's 1.81, which the fitted biquads show
+costs less than the f2 spread does.
+
+Trim codes spread one code wider than before: the slow corner trims to code
+28, which is the top of the range the trim_code row allows. A common rise of
+both lines' current by about 5 % at code 16 (through the two mix diodes)
+should move every corner down by about 1.5 codes, but it was not run.
+
+Wake with pcas from four units
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``bias_wake.sp`` at ss, -40 C, 1.71 V and code 16 shows why the p lines
+waited on nbias. pcas is clamped to vss in power-down, and at release its
+pfet diode lifts it to about 0.54 V while nbias is still low, so its one
+sink unit carries nothing. Once nbias is up, that single 25 uA unit pulls
+the pcas line down by 0.33 V, which takes about 40 ns. Meanwhile the fold
+cascodes sit on a pcas that is too high, the fold sources fall out of
+saturation and pbias undershoots to 0.18 V (0.45 V final).
+
+pcas is now made by four units (``pomelo_bias_pcas1``, a coded sink unit
+into a 1.5/0.5 um pfet diode), on a rail of 16 um to keep its drop:
+
+======================== =========== ============
+line settling to 2 %     one unit    four units
+======================== =========== ============
+nbias                    69.6 ns     70.2 ns
+pbias                    118.0 ns    86.9 ns
+pcas                     120.4 ns    91.7 ns
+ncas                     96.9 ns     88.9 ns
+pbias1                   114 ns      87.7 ns
+block current            424 uA      478 uA
+power-down current       0.57 nA     0.57 nA
+======================== =========== ============
+
+The four units cost 75 uA. Two other trials did not help. An nbias bank
+with twice the current (mix diode halved, four line diode units) settled
+nbias in 83 ns instead of 70 ns, because its mix node then settles more
+slowly. An ncas generator with twice the current and diode width settled
+ncas in 106 ns and moved its level by 22 mV. The remaining tail of nbias comes
+from ncas dipping to 0.80 V as the sinks turn on, which starves the share
+cascodes, but the deck's 110 cascoded loads on ncas overstate that, because
+in the filter only the block's own cascodes sit on ncas.
+
+Whole filter, wake bench on e732d35 (section 3 extracted): 97.97 ns at tt,
+107.97 ns at ss and 107.97 ns at ff, against 157.97 ns at ss on b0945ab.
+
+Ripple over the mismatch run
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+ac bench at tt with 30 samples on e732d35: 0.49 to 1.542 dB, one sample
+(sample 1) 42 mdB above 1.5 dB. On b0945ab's sections the worst sample read
+1.507 dB. The shift of section 1 against the code leaves the mismatch as it
+was, and the nominal ripple at tt rose from 0.52 to 0.84 dB, which takes
+the same share off the margin of every sample.
+
+Twelve fold units on each p line (a copy of e732d35's block, 200 uA more)
+read 0.53 to 1.655 dB over the same 30 samples, sample 1 again the worst,
+with the nominal ripple unchanged (0.84 dB). The extra units change which
+draw each device takes, so the samples are not matched one to one, but the
+worst sample did not improve. Its error therefore lies outside the folds,
+most likely in the n chains (nbias1 against nbias) or in the sections' own
+devices, and the change was not kept. The sections' fits per sample, as in
+the mismatch table above, were not run on this cut.
+
+Sign-off benches on e732d35
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``signoff sim signoff/pomelo.toml BENCH --corner C`` on commit e732d35,
+section 3 extracted, the other blocks on their schematics. The trim rows
+run the held code over -40 and 85 C and 1.71 and 1.89 V. ac at ss and ff
+ran without samples.
+
+=========================== =============== =============== ===============
+figure                      tt              ss              ff
+=========================== =============== =============== ===============
+trim code                   17              28              8
+bandwidth, held code (MHz)  260.7 to 267.4  259.5 to 266.7  258.0 to 263.5
+ripple, 1 to 200 MHz        0.84 dB         0.85 dB         1.22 dB
+ripple over 30 samples      0.49 to 1.54 dB not run         not run
+attenuation at 528 MHz      56.6 dB         57.1 dB         56.7 dB
+passband gain               -5.30 dB        -6.03 dB        -6.03 dB
+rejection at 528 MHz (tone) 57.0 dB         57.8 dB         57.1 dB
+Q3                          6.62            6.48            6.37
+section 3 inner margin      7.72 deg        7.86 deg        8.12 deg
+ring margin, section 2      6.26 dB         6.32 dB         6.23 dB
+bias core margin            51.9 deg        54.6 deg        52.4 deg
+wake                        97.97 ns        107.97 ns       107.97 ns
+supply current              see below       not run         5.40 mA
+power-down current          not run         not run         0.041 uA
+HD3, 80 MHz                 -34.3 dBc       -37.0 dBc       -36.6 dBc
+HD3 share, sections 1/2/3   -45.4/-36.3/-66.8 -38.0/-36.9/-53.8 -46.7/-39.1/-67.5
+noise, 1 to 264 MHz         1046.3 uV       not run         not run
+=========================== =============== =============== ===============
+
+The loop figures come from the loop bench on a copy of the same cells. The
+HD3 row stays missed at every corner. At ss section 1's sink reads -39 mV of
+Vds - Vdsat at the trough and section 2's source 43 mV, and section 1's
+share rises to -38.0 dBc there.
+
+Design failures met in this cut
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+================================= ====================================== ===========================================
+failure                           cause                                  fix
+================================= ====================================== ===========================================
+ripple 2.27 dB at ss              the folded block holds the n-to-p      nbias1's bank given 44 fixed units, so
+                                  ratio, and sections 1 and 2 run 10 %   section 1 tracks the code less, and section
+                                  and 7 % fast against section 3 at ss   1's capacitors raised 4 %
+wake 158 ns at ss                 one 25 uA unit pulls pcas down from    pcas from four units
+                                  the level its diode reached before
+                                  nbias was up; pbias undershoots
+Q2 2.00 in a capacitor trial      Q2 moved 17 % for a 12 % change of     section 2 left unchanged
+                                  C2/C1
+trim code 28 at ss                section 1 slowed at tt by 4 %, so the  open; a 5 % rise of both lines' current
+                                  codes rose one step                    should bring the codes down
+ripple 1.54 dB in one of 30       the worst sample's error is outside    open; twelve fold units made it 1.655 dB
+samples                           the folds
+================================= ====================================== ===========================================
