@@ -1531,8 +1531,8 @@ section 3 inner margin      7.72 deg        7.86 deg        8.12 deg
 ring margin, section 2      6.26 dB         6.32 dB         6.23 dB
 bias core margin            51.9 deg        54.6 deg        52.4 deg
 wake                        97.97 ns        107.97 ns       107.97 ns
-supply current              see below       not run         5.40 mA
-power-down current          not run         not run         0.041 uA
+supply current              5.46 mA         not run         5.40 mA
+power-down current          0.0015 uA       not run         0.041 uA
 HD3, 80 MHz                 -34.3 dBc       -37.0 dBc       -36.6 dBc
 HD3 share, sections 1/2/3   -45.4/-36.3/-66.8 -38.0/-36.9/-53.8 -46.7/-39.1/-67.5
 noise, 1 to 264 MHz         1046.3 uV       not run         not run
