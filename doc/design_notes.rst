@@ -1448,9 +1448,12 @@ every corner, below the prototype's 1.81, which the fitted biquads show
 costs less than the f2 spread does.
 
 Trim codes spread one code wider than before: the slow corner trims to code
-28, which is the top of the range the trim_code row allows. A common rise of
-both lines' current by about 5 % at code 16 (through the two mix diodes)
-should move every corner down by about 1.5 codes, but it was not run.
+28, which is the top of the range the trim_code row allows. A copy of
+e732d35 with both lines' current raised by about 5 % at code 16 (nbias's mix
+diode from 8.63 to 8.21 units, nbias1's from 31.9 to 30.4 units) trims to
+codes 15, 26 and 7 at tt, ss and ff, with the held-code bandwidth at 256.8 to
+264.9, 258.0 to 266.3 and 257.0 to 263.8 MHz (trim bench only). Its ripple,
+level plan, HD3 and wake were not run, so it is not in the tree.
 
 Wake with pcas from four units
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -1558,7 +1561,7 @@ wake 158 ns at ss                 one 25 uA unit pulls pcas down from    pcas fr
 Q2 2.00 in a capacitor trial      Q2 moved 17 % for a 12 % change of     section 2 left unchanged
                                   C2/C1
 trim code 28 at ss                section 1 slowed at tt by 4 %, so the  open; a 5 % rise of both lines' current
-                                  codes rose one step                    should bring the codes down
+                                  codes rose one step                    trims to 15/26/7, other rows not run
 ripple 1.54 dB in one of 30       the worst sample's error is outside    open; twelve fold units made it 1.655 dB
 samples                           the folds
 ================================= ====================================== ===========================================
