@@ -2,11 +2,13 @@ Pomelo design review
 ====================
 
 The findings come from the Pomelo design review, which read the plan against
-the specification with concrete failing cases and then read the first cut's
-runs at ss, tt and ff. This table keeps every finding, the fix taken into the
+the specification with concrete failing cases, then read the first cut's
+runs at ss, tt and ff, and then read the drawn filter and its model. This
+table keeps every finding, the fix taken into the
 design and what now covers it. A finding marked open has no row, test or run
 that shows it closed yet, and its row stands in ``signoff/pending``. Figures
-named here are from the sign-off run on commit fcd02aa (see the README).
+of the first two tables are from the sign-off run on commit fcd02aa, and
+those of the drawn filter from the runs named in the design notes.
 
 Findings on the plan
 --------------------
@@ -173,6 +175,99 @@ Findings on the first cut
      - low
      - noise carried as 1 to 1.7 mV until a .noise run lists each share
      - stretch row noise at tt
+
+Findings on the drawn filter and the model
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R29
+     - Section 2's own third harmonic sets HD3 (-48.5 dBc at its output, -35.5 dBc at the filter output at tt), and ss passes only because three devices enter triode at the trough and the shares cancel.
+     - high
+     - each section's share read at the filter output by the hd3 bench, with every device's Vds - Vdsat at the trough; nine attempts on sections 1 and 2 recorded, none reaching -42 dBc, because the level chain fixes the density of section 2's M2
+     - row hd3 at every corner (open, listed in ``signoff/pending``); hd3 bench shares and margins
+   * - R30
+     - Tiny line references and separate n and p chains give sigma(I1) near 9 % in section 1 and 6 % in section 2, and 4 of 30 mismatch samples exceed 1.5 dB of ripple.
+     - high
+     - each p line folded from its own n line by 8 units identical to the section sinks, so the n chain's error moves IBN and IBP alike; one mix and one DAC bank per line pair
+     - row ripple_mismatch (open at 1 of 30 samples, 1.54 dB); sigma(I1) of the block alone in the design notes
+   * - R31
+     - The filter loses 5.2 dB at tt, 2.4 dB of it in section 1's M2 (gm/gds 7.9).
+     - medium
+     - a longer section 1 M2 was tried and gave back 1.8 dB, but lifted section 2's output past section 3's input window; ac bench prints gain_db
+     - open, listed as gain in ``signoff/pending``
+   * - R32
+     - The uncascoded IBP sources copy a reference that sits at another Vsd, so IBP moves about 10 %/V with vdd - y and section 2's f0 moves x1.81 from code 3 to 28 against x1.61.
+     - medium
+     - none yet
+     - open, listed as bias_replica and tracking in ``signoff/pending``
+   * - R33
+     - The bias cell is a flattened generator output of 705 device lines, so no ratio can be read.
+     - medium
+     - bias cell rewritten by hand from unit, switch, bank and fold subcircuits, each unit one instance, each ratio stated
+     - reading of ``cells/pomelo_bias.spice`` (about 280 lines)
+   * - R34
+     - Q3 reads 6.05 in the filter and 5.94 alone at ff against 5.86, with no mismatch run, and pcas comes from a PTAT diode that does not follow the code.
+     - medium
+     - section 3's M2 at 24/0.18 um with C1 and C2 rescaled, and pcas taken from four coded sink units
+     - rows q3_section and q at every corner; section 3 alone over 30 mismatch samples; the loop bench over mismatch is listed as q3_mismatch
+   * - R35
+     - The trimmed response rises 1.36 dB above its 10 MHz level at 250 MHz at tt, outside the 1 to 200 MHz ripple row.
+     - medium
+     - none yet
+     - open, listed as passband_edge in ``signoff/pending``
+   * - R36
+     - Section 3's supply wires carry 2.12 mA on 0.5 um of metal 2 through one via2 (4.2 mA/um).
+     - high
+     - every wire sized from its current, via arrays, supply straps on upper metal
+     - open, redrawing of section 3
+   * - R37
+     - Section 3's M1 halves sit 22.5 um apart with no common centroid or dummies, and C1 sits in the array's edge column.
+     - high
+     - common-centroid M1, dummies at every row end, C1 inside a dummy ring
+     - open, redrawing of section 3
+   * - R38
+     - Section 3's halves are not mirror images, so the output common mode is only 37 dB below the differential at 256 MHz.
+     - medium
+     - cell mirrored about one axis, a row of the project's own on the conversion
+     - open, redrawing of section 3
+   * - R39
+     - The only layout fault is caught by LVS, so nothing shows that the extracted parasitics reach a row.
+     - low
+     - a layout fault that keeps LVS clean and moves Q
+     - open, redrawing of section 3
+   * - R40
+     - The model's agreement row compares the sweep it was fitted on.
+     - high
+     - agreement on held-out points only
+     - open, model revision
+   * - R41
+     - The model has no temperature or supply input, so with a PTAT reference it reads -14 % at -40 C and +13 % at 85 C.
+     - high
+     - f0 and Q fitted over temperature and supply
+     - open, model revision
+   * - R42
+     - The model's HD3 at 250 MHz is 78 dB better than the transistors'.
+     - high
+     - distortion placed where it is born, fitted at several frequencies and two amplitudes
+     - open, model revision; stretch row hd3_250_model listed in ``signoff/pending``
+   * - R43
+     - An unknown pd or code, or a reference at zero, stops a chip simulation.
+     - medium
+     - code ignored in power-down, unknown pd as power-down with a warning
+     - open, model revision
+   * - R44
+     - The model's wake is a typed-in rule (112 ns against 78 ns on transistors).
+     - medium
+     - signal wake fitted from the tone settling
+     - open, model revision
 
 Cases of the second reading
 ---------------------------
