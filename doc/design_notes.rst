@@ -883,6 +883,120 @@ device of the n and p paths of a pair at a few tens of um2, with the core
 rail and the p-share rail scaled with the shares, and the retrim checked at
 ss and ff as well as tt. The attempt 3 netlist is not in the tree.
 
+Real-number model
+~~~~~~~~~~~~~~~~~
+
+The model (``model/pomelo_lpf.sv``) takes its parameters from the command
+bench ``benches/model/run_model.sh``, which fits each section inside the whole
+filter at codes 3, 16 and 28, at the trim condition and at the corner's own,
+and reads each section's cubic from an 80 MHz, 400 mVpp transient. Failures
+met on the way, with their fixes:
+
+- Section 2's fit at code 3 failed (14.8 % error) over the loop bench's fixed
+  210 MHz band, because section 3 then peaks at 190 MHz and its input current
+  bends section 2's response inside the band. Every band now scales with
+  section 3's measured peak.
+- The cubic read 12 % off on a known section, because the harmonic already
+  present at a section's input adds 3/2 |U1|^2 U3 to the harmonic of u^3. The
+  writer now takes the whole third-order harmonic.
+- The model refused the first parameter files, because section 1's fitted
+  zero changed sign between codes (-888, +111 and +84 GHz). A section now
+  gets no zero when the sign changes or a zero lies beyond 100 f0.
+- ngspice's notes on stderr were written into the middle of result lines on
+  stdout, and the parameter files came out garbled. The two streams now go to
+  separate files, and stderr is searched for errors.
+- The first parameter deck took 8 minutes a corner. The tone transient now
+  runs at 20 ps over 100 ns and the wake transient at 0.2 ns.
+- With a real cubic only, the model read -41.1 dBc at 80 MHz and tt where
+  the transistors read -34.6 dBc in the same transient, because section 2's
+  fitted cubic is 0.34 + 0.80j per V^2 and the quadrature part was dropped.
+  The section is now fed with u + a u^3 + b/(3 w_fit) d(u^3)/dt, which holds
+  both parts at the fitting tone. The model then reads -35.0, -33.6 and
+  -44.5 dBc against -34.6, -35.7 and -44.2 dBc on transistors at tt, ss and
+  ff (code 16, the command bench's parameter runs at each corner on the
+  cells of fcd02aa, model rerun on their logs). The 2.1 dB at ss comes from the linear fits, which sit
+  0.9 dB above section 1's recorded 80 MHz gain there.
+- Icarus 13 could not pass a string parameter through a wrapper, crashed on
+  string functions called from functions and on string methods of array
+  elements, read "\r" as r, and took 24 s a trim search at a 20 ps step.
+  The benches instantiate the model directly, the parser copies each token
+  to a scalar string, and the model steps at 50 ps prewarped at 264 MHz
+  (6 to 9 s a search).
+- Verilator folds ``x != x`` to false, so NaN is read from the exponent bits.
+
+HD3 at 250 MHz on transistors and on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hd3 bench moved to 250 MHz and 500 mVpp (``signoff sim`` at tt on the
+third cut, code 16) reads -40.9 dBc at the output. The model reads about
+-119 dBc there. Its cubic is referred to each section's input, so the 750 MHz
+harmonic passes through the section's own low-pass, while on transistors
+section 3 at its resonance swings about Q times its input and its own
+harmonic reaches the output unfiltered. At 80 MHz both placements fit the
+same number, so the fit cannot tell them apart. The stretch row on the
+model's 250 MHz HD3 therefore passes on the model alone, and it is listed
+as such in ``signoff/pending``.
+
+Bandwidth against code
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweeps`` (configuration ``sweeps/pomelo_sweeps.toml``, bench
+``sweeps/code_sweep.sp``) runs the whole filter at every code at each
+corner's own supply and temperature, section 3 extracted, on the cells of the
+third cut (the tree of fde1960). The -3 dB bandwidth in MHz:
+
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+corner 0      3      4      8      12     16     20     24     28     31
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+tt     174.4  193.5  199.7  222.5  243.7  263.6  282.5  300.7  318.2  330.9
+ss     144.4  161.4  166.9  187.4  206.3  224.1  240.9  256.8  271.8  282.4
+ff     202.4  223.5  230.2  255.0  277.9  299.2  319.6  339.4  358.9  373.5
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+The bandwidth rises with every code at every corner. A code step moves it
+by 1.8 % at tt and code 16 (263.6 to 268.4 MHz). The same sweep on the attempt 3 bias block of
+the mismatch run above read 108 to 141 MHz at ss for codes 0 to 7 and
+184 MHz at code 8, with the passband dipping more than 3 dB, which is one
+more reason that block was not kept.
+
+Model HD3 against frequency and group delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweeps`` (on the tree of fde1960) also runs the model at tt, at the code its own search chose
+(16), on the parameters its command bench wrote, over tone frequency and
+differential amplitude (``model/pomelo_hd3_sweep_tb.sv``). HD3 at the output
+in dBc:
+
+========== ======== ======== ======== ======== ======== ======== ========
+amplitude  10 MHz   25 MHz   50 MHz   75 MHz   100 MHz  150 MHz  250 MHz
+========== ======== ======== ======== ======== ======== ======== ========
+200 mVpp   -55.0    -54.5    -51.7    -48.2    -63.2    -97.6    -134.2
+400 mVpp   -43.0    -42.4    -39.6    -36.0    -51.0    -85.3    -122.6
+500 mVpp   -39.1    -38.5    -35.6    -32.0    -47.0    -81.2    -118.8
+========== ======== ======== ======== ======== ======== ======== ========
+
+HD3 grows by 12 dB for each doubling of amplitude, as a cubic does. It is
+worst near 75 MHz, where the harmonic lands on the passband peak, and falls
+once the harmonic leaves the passband. Above about 100 MHz the figures are
+those of the model's structure only (see HD3 at 250 MHz above).
+
+The group delay of the trimmed filter at tt, from the ac bench's response
+(``signoff sim`` on fde1960, code 16), is 2.86 ns at 10 MHz, 3.26 ns at
+100 MHz, 4.17 ns at 200 MHz and peaks at 11.9 ns at 252 MHz, at section 3's
+resonance.
+
+Fourth cut
+----------
+
+The fourth cut re-centres section 3, folds each p line of the bias block
+from its own n line, writes the bias block by hand and places sections 1
+and 2 for the folded block. It also holds the HD3 trials on sections 1 and
+2, none of which is kept. Unless a line names another run, whole-filter
+figures come from ``signoff sim`` of the bench at the corner with section 3
+extracted, on a configuration copy that points at the trial cells. Device
+currents come from a copy of the hd3 run at a fixed code (tt, code 16),
+which saves each device's own ``id``.
+
 Section 3 centred over the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1135,118 +1249,6 @@ Design failures met on the way
   at ss, f1 reads 106.0 MHz (97.9 before) and Q2 1.68 (1.87 before). Not
   fixed in the block, because the ratio drift was itself an error that the
   counts had absorbed. The sections must be retuned for a fixed ratio.
-
-Real-number model
-~~~~~~~~~~~~~~~~~
-
-The model (``model/pomelo_lpf.sv``) takes its parameters from the command
-bench ``benches/model/run_model.sh``, which fits each section inside the whole
-filter at codes 3, 16 and 28, at the trim condition and at the corner's own,
-and reads each section's cubic from an 80 MHz, 400 mVpp transient. Failures
-met on the way, with their fixes:
-
-- Section 2's fit at code 3 failed (14.8 % error) over the loop bench's fixed
-  210 MHz band, because section 3 then peaks at 190 MHz and its input current
-  bends section 2's response inside the band. Every band now scales with
-  section 3's measured peak.
-- The cubic read 12 % off on a known section, because the harmonic already
-  present at a section's input adds 3/2 |U1|^2 U3 to the harmonic of u^3. The
-  writer now takes the whole third-order harmonic.
-- The model refused the first parameter files, because section 1's fitted
-  zero changed sign between codes (-888, +111 and +84 GHz). A section now
-  gets no zero when the sign changes or a zero lies beyond 100 f0.
-- ngspice's notes on stderr were written into the middle of result lines on
-  stdout, and the parameter files came out garbled. The two streams now go to
-  separate files, and stderr is searched for errors.
-- The first parameter deck took 8 minutes a corner. The tone transient now
-  runs at 20 ps over 100 ns and the wake transient at 0.2 ns.
-- With a real cubic only, the model read -41.1 dBc at 80 MHz and tt where
-  the transistors read -34.6 dBc in the same transient, because section 2's
-  fitted cubic is 0.34 + 0.80j per V^2 and the quadrature part was dropped.
-  The section is now fed with u + a u^3 + b/(3 w_fit) d(u^3)/dt, which holds
-  both parts at the fitting tone. The model then reads -35.0, -33.6 and
-  -44.5 dBc against -34.6, -35.7 and -44.2 dBc on transistors at tt, ss and
-  ff (code 16, the command bench's parameter runs at each corner on the
-  cells of fcd02aa, model rerun on their logs). The 2.1 dB at ss comes from the linear fits, which sit
-  0.9 dB above section 1's recorded 80 MHz gain there.
-- Icarus 13 could not pass a string parameter through a wrapper, crashed on
-  string functions called from functions and on string methods of array
-  elements, read "\r" as r, and took 24 s a trim search at a 20 ps step.
-  The benches instantiate the model directly, the parser copies each token
-  to a scalar string, and the model steps at 50 ps prewarped at 264 MHz
-  (6 to 9 s a search).
-- Verilator folds ``x != x`` to false, so NaN is read from the exponent bits.
-
-HD3 at 250 MHz on transistors and on the model
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The hd3 bench moved to 250 MHz and 500 mVpp (``signoff sim`` at tt on the
-third cut, code 16) reads -40.9 dBc at the output. The model reads about
--119 dBc there. Its cubic is referred to each section's input, so the 750 MHz
-harmonic passes through the section's own low-pass, while on transistors
-section 3 at its resonance swings about Q times its input and its own
-harmonic reaches the output unfiltered. At 80 MHz both placements fit the
-same number, so the fit cannot tell them apart. The stretch row on the
-model's 250 MHz HD3 therefore passes on the model alone, and it is listed
-as such in ``signoff/pending``.
-
-Bandwidth against code
-~~~~~~~~~~~~~~~~~~~~~~
-
-``make sweeps`` (configuration ``sweeps/pomelo_sweeps.toml``, bench
-``sweeps/code_sweep.sp``) runs the whole filter at every code at each
-corner's own supply and temperature, section 3 extracted, on the cells of the
-third cut (the tree of fde1960). The -3 dB bandwidth in MHz:
-
-====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-corner 0      3      4      8      12     16     20     24     28     31
-====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-tt     174.4  193.5  199.7  222.5  243.7  263.6  282.5  300.7  318.2  330.9
-ss     144.4  161.4  166.9  187.4  206.3  224.1  240.9  256.8  271.8  282.4
-ff     202.4  223.5  230.2  255.0  277.9  299.2  319.6  339.4  358.9  373.5
-====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-
-The bandwidth rises with every code at every corner. A code step moves it
-by 1.8 % at tt and code 16 (263.6 to 268.4 MHz). The same sweep on the attempt 3 bias block of
-the mismatch run above read 108 to 141 MHz at ss for codes 0 to 7 and
-184 MHz at code 8, with the passband dipping more than 3 dB, which is one
-more reason that block was not kept.
-
-Model HD3 against frequency and group delay
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``make sweeps`` (on the tree of fde1960) also runs the model at tt, at the code its own search chose
-(16), on the parameters its command bench wrote, over tone frequency and
-differential amplitude (``model/pomelo_hd3_sweep_tb.sv``). HD3 at the output
-in dBc:
-
-========== ======== ======== ======== ======== ======== ======== ========
-amplitude  10 MHz   25 MHz   50 MHz   75 MHz   100 MHz  150 MHz  250 MHz
-========== ======== ======== ======== ======== ======== ======== ========
-200 mVpp   -55.0    -54.5    -51.7    -48.2    -63.2    -97.6    -134.2
-400 mVpp   -43.0    -42.4    -39.6    -36.0    -51.0    -85.3    -122.6
-500 mVpp   -39.1    -38.5    -35.6    -32.0    -47.0    -81.2    -118.8
-========== ======== ======== ======== ======== ======== ======== ========
-
-HD3 grows by 12 dB for each doubling of amplitude, as a cubic does. It is
-worst near 75 MHz, where the harmonic lands on the passband peak, and falls
-once the harmonic leaves the passband. Above about 100 MHz the figures are
-those of the model's structure only (see HD3 at 250 MHz above).
-
-The group delay of the trimmed filter at tt, from the ac bench's response
-(``signoff sim`` on fde1960, code 16), is 2.86 ns at 10 MHz, 3.26 ns at
-100 MHz, 4.17 ns at 200 MHz and peaks at 11.9 ns at 252 MHz, at section 3's
-resonance.
-
-Fourth cut: sections 1 and 2
-----------------------------
-
-These trials aimed section 2's harmonic and the passband gain. None of them
-is kept: the cells stay those of a7a8908. Unless a line names another run,
-whole-filter figures come from ``signoff sim`` of the bench at the corner
-with section 3 extracted, on a configuration copy that points at the trial
-cells. Device currents come from a copy of the
-hd3 run at a fixed code (tt, code 16), which saves each device's own ``id``.
 
 Where section 2's harmonic is born
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -12,7 +12,8 @@ TONE_CODE = 16
 TONE_HZ = 80e6
 SECTIONS = (1, 2, 3)
 FITTED = ("f0_mhz", "q", "zero_mhz", "gain")
-UNIT_PREFIXES = {1: "xdacnbias1_fixed_", 2: "xdacnbias_fixed_", 3: "xdacnbias_fixed_"}
+UNIT_PREFIXES = {1: "xnbias1fixed", 2: "xnbiasfixed", 3: "xnbiasfixed"}
+UNIT_CELL = "pomelo_bias_dac1"
 REFERENCE_A = 50e-6
 REFERENCE_KELVIN = 300.15
 ZERO_REACH = 100
@@ -88,9 +89,38 @@ def parse_log(text):
 
 
 def count_units(netlist_text, prefix):
-    """Count the distinct DAC unit instances whose names start with prefix."""
-    pattern = re.compile(r"^\s*(" + re.escape(prefix) + r"\d+)\s", re.IGNORECASE | re.MULTILINE)
-    return len({name.lower() for name in pattern.findall(netlist_text)})
+    """Count the DAC units under the instances whose names start with prefix.
+    Each bank group is a subcircuit of repeated units, so every instance is
+    followed down to its pomelo_bias_dac1 leaves."""
+    children = {}
+    current = None
+    instances = []
+    for line in netlist_text.lower().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            current = words[1]
+            children[current] = []
+        elif words[0] == ".ends":
+            current = None
+        elif words[0].startswith("x"):
+            cell = [word for word in words if "=" not in word][-1]
+            if current is not None:
+                children[current].append(cell)
+            instances.append((words[0], cell))
+
+    def leaves(cell, depth=0):
+        if cell == UNIT_CELL:
+            return 1
+        if cell not in children:
+            raise ParameterError(f"DAC group '{cell}' is not defined in the netlist")
+        if depth > 16:
+            raise ParameterError(f"DAC group '{cell}' nests too deep")
+        return sum(leaves(child, depth + 1) for child in children[cell])
+
+    name = re.compile(re.escape(prefix.lower()) + r"[a-z0-9_]*$")
+    return sum(leaves(cell) for instance, cell in instances if name.match(instance))
 
 
 def phasor(time, signal, frequency):

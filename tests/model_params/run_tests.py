@@ -113,6 +113,9 @@ def test_units():
     section2 = model_params.count_units(netlist, model_params.UNIT_PREFIXES[2])
     check("units on section 1's lines", section1 == 22, f"{section1}")
     check("units on the lines of sections 2 and 3", section2 == 18, f"{section2}")
+    undefined = netlist.replace(".subckt pomelo_bias_dac2 ", ".subckt pomelo_bias_pair ")
+    refused("units under an undefined group", lambda: model_params.count_units(undefined, model_params.UNIT_PREFIXES[1]),
+            model_params.ParameterError)
 
 
 def write_tone(path, columns):
