@@ -1271,7 +1271,7 @@ Section 2's M1 carries far less than the sum of its capacitor currents,
 because the currents of C1 and C2 are nearly in antiphase at 80 MHz. M2
 carries C2's whole current on IBP at a gm/I of 13.9, so its Vsg error is
 the largest one in section 2, and it reaches the output lifted by
-|1 + jw C1/gm1|. At fixed f0 and Q, M2's current ratio goes as
+``|1 + jw C1/gm1|``. At fixed f0 and Q, M2's current ratio goes as
 (w/w0) (gm2/IBP) sqrt(n/m) times the swing of y. gm2/IBP is held by the
 level plan, since y sits one Vsg above x, x must keep the sink in saturation
 at ff and y must keep the IBP source in saturation at ss. What remains is
@@ -1539,7 +1539,9 @@ wake                        97.97 ns        107.97 ns       107.97 ns
 supply current              5.46 mA         not run         5.40 mA
 power-down current          0.0015 uA       not run         0.041 uA
 HD3, 80 MHz                 -34.3 dBc       -37.0 dBc       -36.6 dBc
-HD3 share, sections 1/2/3   -45.4/-36.3/-66.8 -38.0/-36.9/-53.8 -46.7/-39.1/-67.5
+HD3 share, section 1        -45.4 dBc       -38.0 dBc       -46.7 dBc
+HD3 share, section 2        -36.3 dBc       -36.9 dBc       -39.1 dBc
+HD3 share, section 3        -66.8 dBc       -53.8 dBc       -67.5 dBc
 noise, 1 to 264 MHz         1046.3 uV       not run         not run
 =========================== =============== =============== ===============
 
@@ -1566,4 +1568,14 @@ trim code 28 at ss                section 1 slowed at tt by 4 %, so the  open; a
                                   codes rose one step                    trims to 15/26/7, other rows not run
 ripple 1.54 dB in one of 30       the worst sample's error is outside    open; twelve fold units made it 1.655 dB
 samples                           the folds
+model bench without a value       the parameter writer counted fixed     the writer follows each fixed group down
+                                  DAC units by the flat instance names   its bank subcircuits to the
+                                  of the generated cell, and the hand-   pomelo_bias_dac1 units (44 for section 1,
+                                  written cell has none, so the CI run   18 for sections 2 and 3), with a test case
+                                  on 25716b0 gave no model figure        of known count and one of an undefined group
 ================================= ====================================== ===========================================
+
+The CI run on 25716b0 repeated every transistor figure of the table above,
+and the model bench on 0c448ed, with the writer mended, reads its bandwidth
+within 0.22 %, 0.002 % and 0.79 % of the transistors at tt, ss and ff at the
+codes its own search chose (17, 28 and 9).

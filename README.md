@@ -5,15 +5,18 @@ baseband of an MB-OFDM UWB receiver, ahead of the ADC, on SKY130 1.8 V
 devices. Three source-follower biquads run in rising Q. Sections 1 and 2 are
 folded composite source followers. Section 3 is a high-Q super source
 follower in its mirror form, with an nfet feedback device from the output to
-vss. One bias block mirrors a 50 uA PTAT reference through matched 5-bit
-current DAC banks, with its own temperature slope on each line and its own
-line pair for section 1, so a single code trims the bandwidth once at test.
+vss. One bias block mirrors a 50 uA PTAT reference through a 5-bit current
+DAC bank for each line pair, section 1 with a pair of its own, and folds
+each p line from its own n line through copies of the section units, so a
+single code trims the bandwidth once at test and the n and p currents of a
+section move together.
 Section 3 is drawn, and every row runs with its extracted netlist. A
 real-number SystemVerilog model of the whole filter, fitted on the
 transistors at each corner, carries the production trim for the receiver's
 chip-level simulations. The filter meets every row of its specification at
-ss, tt and ff except HD3 and the ripple over the mismatch run, and it
-misses the noise stretch (see `signoff/pending`). The datasheet,
+ss, tt and ff except HD3 and the ripple over the mismatch run (one sample of
+30 above the limit), and it misses the noise stretch (see `signoff/pending`).
+The datasheet,
 [doc/datasheet.md](doc/datasheet.md), is the user guide.
 
 ```
@@ -43,10 +46,11 @@ misses the noise stretch (see `signoff/pending`). The datasheet,
 
 ## Results
 
-Every figure below is from `signoff run signoff/pomelo.toml` on the cells of
-commit fcd02aa, except HD3 and the supply currents, which come from
-`signoff sim` of the hd3 and supply benches on that commit, after those two
-benches were mended for section 3's split ports. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high MIM) and ff
+Every transistor figure below is from the CI run (`.ci/run`, which calls
+`make check`) on commit 25716b0, whose cells are the ones in this tree. The
+model rows come from `signoff sim signoff/pomelo.toml model` at each corner
+on commit 0c448ed, the same cells with the model bench's unit count mended.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high MIM) and ff
 (1.89 V, 85 C, low MIM). Section 3 is simulated from the netlist that Magic
 extracts from its layout, and the bias block and sections 1 and 2 from their
 schematics. Each bench first runs the production search at its process,
@@ -55,50 +59,51 @@ schematics. Each bench first runs the production search at its process,
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| trim code | 16 | 25 | 9 | 3 to 28 |
-| -3 dB bandwidth, held code, over 1.71 to 1.89 V and -40 to 85 C | 259.8 to 262.1 MHz | 260.6 to 264.7 MHz | 258.4 to 262.0 MHz | 242.88 to 285.12 MHz |
-| bandwidth at the trim condition | 263.6 MHz | | | 256.08 to 271.92 MHz |
-| 528 MHz tone rejection | 57.4 dB | 58.6 dB | 56.6 dB | 30 dB |
-| attenuation at 528 MHz | 57.0 dB | 57.9 dB | 56.2 dB | 30 dB |
-| ripple, 1 to 200 MHz | 0.59 dB | 0.80 dB | 0.40 dB | 1.5 dB |
-| ripple over 30 mismatch samples | 0.51 to 2.26 dB, 4 above 1.5 dB | | | 1.5 dB |
-| HD3, 400 mVpp at 80 MHz | -34.6 dBc | -57.5 dBc | -37.1 dBc | -40 dBc |
-| wake | 112.5 ns | 109.5 ns | 100.4 ns | 150 ns |
-| supply current | 4.98 mA | | | 6 mA |
-| power-down current | | | 0.029 uA | 1 uA |
-| section 3 inner phase margin | 7.9 degrees | 8.0 degrees | 8.8 degrees | 4 degrees |
-| folded ring margin, smaller | 5.86 dB | 5.46 dB | 6.89 dB | 3 dB |
-| section 3 Q in the filter | 6.73 | 6.78 | 6.05 | 5.86 to 7.16 |
-| bias core loop phase margin | 51.8 degrees | 54.6 degrees | 52.3 degrees | 45 degrees |
-| input noise, 1 to 264 MHz (estimate from .noise, stretch) | 1047 uV rms | | | 700 uV rms |
-| model against transistors, bandwidth at the model's code (model) | 0.03 % at code 16 | 0.22 % at code 25 | 0.18 % at code 9 | 3 % |
-| HD3, 500 mVpp at 250 MHz (model, stretch) | -118.7 dBc | -109.7 dBc | -108.8 dBc | -50 dBc |
+| trim code | 17 | 28 | 8 | 3 to 28 |
+| -3 dB bandwidth, held code, over 1.71 to 1.89 V and -40 to 85 C | 260.7 to 267.4 MHz | 259.5 to 266.7 MHz | 258.0 to 263.5 MHz | 242.88 to 285.12 MHz |
+| bandwidth at the trim condition | 265.1 MHz | | | 256.08 to 271.92 MHz |
+| 528 MHz tone rejection | 57.0 dB | 57.8 dB | 57.1 dB | 30 dB |
+| attenuation at 528 MHz | 56.6 dB | 57.1 dB | 56.7 dB | 30 dB |
+| ripple, 1 to 200 MHz | 0.84 dB | 0.85 dB | 1.22 dB | 1.5 dB |
+| ripple over 30 mismatch samples | 0.49 to 1.54 dB, 1 above 1.5 dB | | | 1.5 dB |
+| passband gain at 10 MHz | -5.30 dB | -6.03 dB | -6.03 dB | |
+| HD3, 400 mVpp at 80 MHz | -34.3 dBc | -37.0 dBc | -36.6 dBc | -40 dBc |
+| wake | 98.0 ns | 108.0 ns | 108.0 ns | 150 ns |
+| supply current | 5.46 mA | | | 6 mA |
+| power-down current | | | 0.041 uA | 1 uA |
+| section 3 inner phase margin | 7.7 degrees | 7.9 degrees | 8.1 degrees | 4 degrees |
+| folded ring margin, smaller | 6.26 dB | 6.32 dB | 6.23 dB | 3 dB |
+| section 3 Q in the filter | 6.62 | 6.48 | 6.37 | 5.86 to 7.16 |
+| bias core loop phase margin | 51.9 degrees | 54.6 degrees | 52.4 degrees | 45 degrees |
+| input noise, 1 to 264 MHz (estimate from .noise, stretch) | 1046 uV rms | | | 700 uV rms |
+| model against transistors, bandwidth at the model's code (model) | 0.22 % at code 17 | 0.002 % at code 28 | 0.79 % at code 9 | 3 % |
+| HD3, 500 mVpp at 250 MHz (model, stretch) | -114.0 dBc | -110.5 dBc | -109.4 dBc | -50 dBc |
 
-The two model rows come from `signoff sim signoff/pomelo.toml model` at each
-corner on commit fde1960, whose cells are those of
-fcd02aa. The model's 250 MHz figure is not a transistor figure (the
-transistors read -40.9 dBc at tt), as the datasheet explains.
+The search at ss lands on code 28, the top of the range the trim_code row
+allows, so the slow corner has no code to spare. The model's 250 MHz figure
+is not a transistor figure (the transistors read -40.9 dBc at tt on the
+third cut), as the datasheet explains.
 
-HD3 misses at tt and ff. Its largest share is section 2's own third
-harmonic, from an M2 whose density the level plan at ss, 1.71 V, -40 C caps.
-The ripple over the mismatch run misses in 4 of 30 samples, because the n
-and p paths of each bias line pair mismatch by a few percent and the folded
-sections lift that into their M1 current.
-The design notes (`doc/design_notes.rst`) keep each block's figures, the
-HD3 attempts and every design failure, and the design review
-(`doc/design_review.rst`) keeps every finding with what covers it.
+HD3 misses at every corner. Section 2's own third harmonic sets it, from an
+M2 whose density the level chain fixes, and section 1's sink leaves
+saturation at the signal trough. The hd3 bench prints each section's share
+at the output and each signal-path device's Vds - Vdsat at the trough, so
+no corner can pass by a cancellation. The ripple over the mismatch run
+misses in one sample of 30 by 0.04 dB. Each p bias line is now folded from
+its own n line, which took the spread from 0.51 to 2.26 dB (4 samples over)
+to 0.49 to 1.54 dB. The design notes (`doc/design_notes.rst`) keep each
+block's figures, every attempt and every design failure, and the design
+review (`doc/design_review.rst`) keeps every finding with what covers it.
 
-Section 3 alone (`signoff run signoff/pomelo_sect3.toml` on commit fcd02aa)
-passes
-DRC in the kit's KLayout deck and in Magic, LVS with netgen and extraction,
-and holds its rows trimmed on its own f0:
+Section 3 alone (`signoff run signoff/pomelo_sect3.toml` in the CI run on
+commit 25716b0) passes DRC in the kit's KLayout deck and in Magic, LVS with
+netgen and extraction, and holds its rows trimmed on its own f0:
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| code | 16 | 25 | 10 | |
-| Q | 6.73 | 6.76 | 5.94 | 5.86 to 7.16 |
-| inner phase margin | 7.9 degrees | 7.9 degrees | 9.0 degrees | 4 degrees |
-| area | 30,570 um2 | | | |
+| Q | 6.62 | 6.26 | 6.12 | 5.86 to 7.16 |
+| inner phase margin | 7.9 degrees | 8.4 degrees | 8.6 degrees | 4 degrees |
+| area | 30,574 um2 | | | |
 
 ![Section 3 layout](doc/pomelo_sect3_layout.png)
 

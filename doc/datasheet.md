@@ -7,7 +7,7 @@ source-follower biquads run in rising Q and approximate a 0.5 dB-ripple
 Chebyshev type-I response. A bias block mirrors a PTAT reference current
 through a 5-bit current DAC, so one code, trimmed once on the tester, holds
 the -3 dB bandwidth within 8 % of 264 MHz over supply and temperature. The
-filter needs no tuning loop, and it is usable within 113 ns of the release
+filter needs no tuning loop, and it is usable within 108 ns of the release
 of power-down at every corner (wake row of the results below).
 
 ## Block diagram
@@ -31,7 +31,10 @@ its oscillation bound m < n/(n-1). Section 3 is the high-Q cell: an
 inverting stage closes a negative loop around its follower, so its Q is
 sqrt(gm2 C2 / gm1 C1) with no positive feedback. Section 1 has a bias line
 pair of its own, because its follower runs near weak inversion and drifts
-with temperature and code unlike the others.
+with temperature and code unlike the others. Each p line is folded from its
+own n line through copies of the section units, so the current of the
+folded followers (the difference of the n and p currents) does not move
+with the bias block's own mismatch in the n chain.
 
 ## Pins
 
@@ -39,7 +42,7 @@ with temperature and code unlike the others.
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | vinp, vinn | input | differential input, 0.9 V common mode |
-| voutp, voutn | output | differential output, 0.62 V common mode at tt (model parameter run at tt on fde1960) |
+| voutp, voutn | output | differential output, 0.58 V common mode at tt (model parameter run at tt on 0c448ed) |
 | iref | input | 50 uA PTAT reference current at 27 C, sunk into the pin |
 | code4 to code0 | input | bandwidth code, code4 the most significant |
 | pd | input | power-down when high |
@@ -82,40 +85,42 @@ CTAT core starts on its own in every run.
 
 ## Results
 
-Every transistor figure below is from `signoff run signoff/pomelo.toml` on
-commit fcd02aa, whose cells are the ones in this tree, except HD3 and the
-supply currents, which come from `signoff sim` of the hd3 and supply benches
-on that commit after those benches were mended for section 3's split ports.
-The CI run of commit 4925b44, on the same cells, repeated every one of them.
-In these runs the bias
+Every transistor figure below is from the CI run (`.ci/run`) on commit
+25716b0, whose cells are the ones in this tree. In these runs the bias
 block and sections 1 and 2 are simulated from their SPICE netlists and
 section 3 from the netlist that Magic extracts from its layout. The model
 figures are from `signoff sim signoff/pomelo.toml model` at each corner on
-commit fde1960. Each bench first runs the production search at its process,
-27 C and 1.8 V, then holds the code. The corners are tt (1.8 V, 27 C), ss
-(1.71 V, -40 C, high MIM) and ff (1.89 V, 85 C, low MIM).
+commit 0c448ed, the same cells. Each bench first runs the production search
+at its process, 27 C and 1.8 V, then holds the code. The corners are tt
+(1.8 V, 27 C), ss (1.71 V, -40 C, high MIM) and ff (1.89 V, 85 C, low MIM).
 
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| trim code | transistors | 16 | 25 | 9 | 3 to 28 |
-| -3 dB bandwidth, held code, 1.71 to 1.89 V and -40 to 85 C | transistors | 259.8 to 262.1 MHz | 260.6 to 264.7 MHz | 258.4 to 262.0 MHz | 242.88 to 285.12 MHz |
-| bandwidth at the trim condition | transistors | 263.6 MHz | | | 256.08 to 271.92 MHz |
-| 528 MHz tone rejection | transistors | 57.4 dB | 58.6 dB | 56.6 dB | at least 30 dB |
-| attenuation at 528 MHz | transistors | 57.0 dB | 57.9 dB | 56.2 dB | at least 30 dB |
-| ripple, 1 to 200 MHz | transistors | 0.59 dB | 0.80 dB | 0.40 dB | at most 1.5 dB |
-| ripple over 30 mismatch samples | transistors | 0.51 to 2.26 dB, 4 above 1.5 dB | | | at most 1.5 dB |
-| HD3, 400 mVpp at 80 MHz | transistors | -34.6 dBc | -57.5 dBc | -37.1 dBc | at most -40 dBc |
-| wake | transistors | 112.5 ns | 109.5 ns | 100.4 ns | at most 150 ns |
-| supply current | transistors | 4.98 mA | | | at most 6 mA |
-| power-down current | transistors | | | 0.029 uA | at most 1 uA |
-| section 3 inner phase margin | transistors | 7.9 degrees | 8.0 degrees | 8.8 degrees | at least 4 degrees |
-| folded ring margin, smaller | transistors | 5.86 dB | 5.46 dB | 6.89 dB | at least 3 dB |
-| section 3 Q in the filter | transistors | 6.73 | 6.78 | 6.05 | 5.86 to 7.16 |
-| bias core loop phase margin | transistors | 51.8 degrees | 54.6 degrees | 52.3 degrees | at least 45 degrees |
-| input noise, 1 to 264 MHz (stretch, estimate from .noise) | transistors | 1047 uV rms | | | at most 700 uV rms |
-| code chosen by the model's search | model | 16 | 25 | 9 | |
-| bandwidth, model against transistors at that code | model | 0.03 % (263.56 against 263.62 MHz) | 0.22 % (260.07 against 260.64 MHz) | 0.18 % (260.48 against 260.96 MHz) | within 3 % |
-| HD3, 500 mVpp at 250 MHz (stretch) | model | -118.7 dBc | -109.7 dBc | -108.8 dBc | at most -50 dBc |
+| trim code | transistors | 17 | 28 | 8 | 3 to 28 |
+| -3 dB bandwidth, held code, 1.71 to 1.89 V and -40 to 85 C | transistors | 260.7 to 267.4 MHz | 259.5 to 266.7 MHz | 258.0 to 263.5 MHz | 242.88 to 285.12 MHz |
+| bandwidth at the trim condition | transistors | 265.1 MHz | | | 256.08 to 271.92 MHz |
+| 528 MHz tone rejection | transistors | 57.0 dB | 57.8 dB | 57.1 dB | at least 30 dB |
+| attenuation at 528 MHz | transistors | 56.6 dB | 57.1 dB | 56.7 dB | at least 30 dB |
+| ripple, 1 to 200 MHz | transistors | 0.84 dB | 0.85 dB | 1.22 dB | at most 1.5 dB |
+| ripple over 30 mismatch samples | transistors | 0.49 to 1.54 dB, 1 above 1.5 dB | | | at most 1.5 dB |
+| passband gain at 10 MHz | transistors | -5.30 dB | -6.03 dB | -6.03 dB | |
+| peak of the response above 200 MHz, against 10 MHz | transistors | 1.54 dB at 249 MHz | 3.17 dB at 240 MHz | 0.49 dB | |
+| HD3, 400 mVpp at 80 MHz | transistors | -34.3 dBc | -37.0 dBc | -36.6 dBc | at most -40 dBc |
+| wake | transistors | 98.0 ns | 108.0 ns | 108.0 ns | at most 150 ns |
+| supply current | transistors | 5.46 mA | | | at most 6 mA |
+| power-down current | transistors | | | 0.041 uA | at most 1 uA |
+| section 3 inner phase margin | transistors | 7.7 degrees | 7.9 degrees | 8.1 degrees | at least 4 degrees |
+| folded ring margin, smaller | transistors | 6.26 dB | 6.32 dB | 6.23 dB | at least 3 dB |
+| section 3 Q in the filter | transistors | 6.62 | 6.48 | 6.37 | 5.86 to 7.16 |
+| bias core loop phase margin | transistors | 51.9 degrees | 54.6 degrees | 52.4 degrees | at least 45 degrees |
+| input noise, 1 to 264 MHz (stretch, estimate from .noise) | transistors | 1046 uV rms | | | at most 700 uV rms |
+| code chosen by the model's search | model | 17 | 28 | 9 | |
+| bandwidth, model against transistors at that code | model | 0.22 % (264.55 against 265.13 MHz) | 0.002 % (259.49 against 259.49 MHz) | 0.79 % (267.13 against 269.26 MHz) | within 3 % |
+| HD3, 500 mVpp at 250 MHz (stretch) | model | -114.0 dBc | -110.5 dBc | -109.4 dBc | at most -50 dBc |
+
+The peak above 200 MHz is read from the ac bench's response of the same
+run and lies outside the ripple row. At ss the search lands on code 28, the
+top of its allowed range.
 
 ## Behavioural model
 
@@ -142,14 +147,16 @@ The model's bench model/pomelo_trim_tb.sv runs the production search above
 with real tones at the trim condition, holds the code at the corner's own
 supply and temperature, and reads the bandwidth and the HD3 at 250 MHz. The
 sign-off confirms each code it chooses on the transistors. The model holds
-the bandwidth to the transistors within 0.22 % at every corner, and its HD3 at 80 MHz
-within 0.4 dB at tt and ff and 2.1 dB at ss (the model bench's parameter runs
-at each corner on the cells of fcd02aa, code 16, against the same transient). Its HD3 at 250 MHz is not a
+the bandwidth to the transistors within 0.79 % at every corner (model bench
+on 0c448ed). On the cells of fcd02aa its HD3 at 80 MHz came within 0.4 dB of
+the transistors at tt and ff and 2.1 dB at ss (the model bench's parameter
+runs at code 16, against the same transient); that comparison was not
+repeated on the present cells. Its HD3 at 250 MHz is not a
 transistor figure: the cubic is fitted at 80 MHz and referred to each
 section's input, so the model cannot show the distortion born inside
-section 3 at its resonance. There the model reads -118.7 dBc at tt while the
-transistors read -40.9 dBc at tt (the hd3 bench moved to 250 MHz and
-500 mVpp, `signoff sim` at tt on these cells).
+section 3 at its resonance. There the model reads -114.0 dBc at tt while the
+transistors read -40.9 dBc at tt on the cells of a7a8908
+(`benches/design/hd3_250.sp`).
 
 ## Curves
 
@@ -181,10 +188,11 @@ fail.
 
 | item | best figure | reason |
 |---|---|---|
-| HD3, 400 mVpp at 80 MHz | -34.6 dBc at tt, -37.1 dBc at ff (met at ss, -57.5 dBc) | Section 2's own third harmonic dominates. The level plan at ss, 1.71 V, -40 C caps the density of its M2, and five recorded attempts reach -36.2 dBc at tt at best. |
-| ripple over the mismatch run | 0.51 to 2.26 dB, 4 of 30 samples above 1.5 dB | The n and p paths of each bias line pair mismatch by a few percent, and the folded sections lift that 2.6 times into their M1 current. Larger bias paths met the mismatch run at tt (0.54 to 1.24 dB) but moved the nominal ripple at ss to 2.08 dB. |
-| input noise (stretch) | 1047 uV rms at tt | The sinks keep their current while gm1 is set by the capacitors, so their input-referred noise is high. |
+| HD3, 400 mVpp at 80 MHz | -34.3 dBc at tt, -37.0 dBc at ss, -36.6 dBc at ff | Section 2's own third harmonic dominates (-36.3 dBc of the output at tt). The level chain fixes the density of its M2, and section 1's sink leaves saturation at the signal trough. Nine recorded attempts reach -36.2 dBc at tt at best. |
+| ripple over the mismatch run | 0.49 to 1.54 dB, 1 of 30 samples above 1.5 dB | Folding each p line from its n line took the spread from 0.51 to 2.26 dB. A wider fold did not help, so what is left lies in the n chains or in the sections' own devices. |
+| passband gain and the edge of the passband | -5.30 dB at 10 MHz, a 1.54 dB peak at 249 MHz at tt | Section 1's M2 loses gain. A longer M2 lifts section 2's output past section 3's input window. |
+| input noise (stretch) | 1046 uV rms at tt | The sinks keep their current while gm1 is set by the capacitors, so their input-referred noise is high. |
 | model HD3 at 250 MHz (stretch) | passes on the model only | The model's cubic, fitted at 80 MHz and referred to each section's input, cannot show the distortion born inside section 3 at its resonance, where the transistors read -40.9 dBc at tt. |
-| relative tracking of the sections | section 2 moves x1.81 from code 3 to 28, sections 1 and 3 x1.61 | The ripple and bandwidth rows hold at the corners, but the sections drift apart by more than the 1 % the ripple budget allows, and at ss the passband dips by more than 3 dB below code 8. |
+| relative tracking of the sections | not rerun on the folded bias block | On the third cut section 2 moved x1.81 from code 3 to 28 and sections 1 and 3 x1.61, more than the 1 % the ripple budget allows. |
 
 Every open item stands in `signoff/pending`, which CI prints.
