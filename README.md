@@ -130,7 +130,7 @@ Verilator, python3 with NumPy and Matplotlib, the sky130A kit under
 | `make filter` | runs the trimmed filter at typical and prints its code and figures | 2 minutes |
 | `make cases` | runs the measurement test cases and the parameter writer's tests | 2 minutes |
 | `make model` | runs the model's benches and tests in Icarus and builds them in Verilator | 4 minutes |
-| `make check` | all of the above, both sign-off configurations and a check of the plot generator; CI runs this | 45 minutes (CI run on 9c50bf7) |
+| `make check` | all of the above, both sign-off configurations and a check of the plot generator; CI runs this | 20 minutes (CI run on ddf6c20) |
 | `make crossings` | runs the trim, loop and wake benches at the crossings of process, supply, temperature and MIM, outside CI | 15 minutes |
 | `make sweeps` | runs the bandwidth at every code at each corner and the model's HD3 against frequency, outside CI | 15 minutes |
 | `make plots` | draws the datasheet plots into `doc/plots` from the last sign-off run and the sweeps | seconds |
