@@ -1113,6 +1113,10 @@ that offset.
 Bias block with folded p lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The figures of this section are from the block decks on commit b0945ab,
+before the next steps moved pcas to four units and gave nbias1 44 fixed
+units (see "Sections placed for the folded bias block").
+
 The bias block is now written by hand from a few unit subcircuits. A DAC
 unit (pfet 4/2 um) and its drain-side code switch form
 ``pomelo_bias_dac1``, and ``pomelo_bias_dac2`` to ``pomelo_bias_dac16``
