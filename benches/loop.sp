@@ -44,24 +44,13 @@ set num_threads=1
 .include benches/include/trim_search.inc
 
 * fit each section inside the filter
-ac lin 40 1meg 150meg
-let section_response = (v(xdut.mid1p) - v(xdut.mid1n))/(v(vinp) - v(vinn))
-.include benches/include/section_fit.inc
-echo "f1_mhz = $&section_f0_mhz"
-echo "q1 = $&section_q"
-* Section 3's input current peaks near f3, because M1's drain d swings about
-* Q3 times its gate there, so section 2's own response is fitted below 210 MHz.
-ac lin 40 1meg 210meg
-let section_response = (v(xdut.mid2p) - v(xdut.mid2n))/(v(xdut.mid1p) - v(xdut.mid1n))
-.include benches/include/section_fit.inc
-echo "f2_mhz = $&section_f0_mhz"
-echo "q2 = $&section_q"
-ac lin 40 1meg 320meg
-let section_response = (v(voutp) - v(voutn))/(v(xdut.mid2p) - v(xdut.mid2n))
-.include benches/include/section_fit.inc
-set q3_value = $&section_q
-echo "f3_mhz = $&section_f0_mhz"
-echo "zero3_mhz = $&section_zero_mhz"
+.include benches/include/section_fits.inc
+echo "f1_mhz = $f1_value"
+echo "q1 = $q1_value"
+echo "f2_mhz = $f2_value"
+echo "q2 = $q2_value"
+echo "f3_mhz = $f3_value"
+echo "zero3_mhz = $zero3_value"
 alter vsignal acmag = 0
 
 * inner loop of section 3
