@@ -134,4 +134,13 @@ xc2_92 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 .subckt pomelo_sect3 vdd vss inp inn outp outn dp dn gatep gaten nbias ncas pbias pcas pd pd_n
 xhalfp vdd vss inp outp dp gatep nbias ncas pbias pcas pd pd_n pomelo_sect3_half
 xhalfn vdd vss inn outn dn gaten nbias ncas pbias pcas pd pd_n pomelo_sect3_half
+
+* neutralising capacitors
+* Near f3 each output swings about Q3 times its input and lags it by about
+* 90 degrees, so M1's gate-source capacitance draws a current from section 2
+* that acts as a negative conductance and lifts section 2's Q. A capacitor from
+* each input to the other half's output returns that current. The top plate
+* is on the input, so the bottom plate's load falls on the output and C2.
+xneutralp inp outn sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 $ 71 fF, near M1's Cgs; the filter's ripple is lowest from 60 to 80 fF
+xneutraln inn outp sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 $ mirror of xneutralp
 .ends pomelo_sect3

@@ -24,6 +24,10 @@ DEVICES = {
 CAPACITORS = {"xc1": 5, "xc2": 92}
 CAP_UNIT = 5.4
 
+# side of each neutralising capacitor, and the nets of its top and bottom plates
+NEUTRAL_SIDE = 5.8
+NEUTRALISERS = {"xneutralp": ("inp", "outn"), "xneutraln": ("inn", "outp")}
+
 # source, drain and gate of each device in one half
 CONNECTIONS = {
     "xfollower": ("o", "d", "in"),
@@ -514,6 +518,60 @@ def draw_capacitors(xa, ya, lines_met4):
     return plate
 
 
+# neutralising capacitors
+
+def draw_neutralisers(trunk_x, low, high):
+    # Draw one capacitor per side below the trunks and wire it to its trunks.
+    # The two sit mirrored about the middle of the input trunks, as the trunks
+    # of each pair do, so both sides get the same wires. Each has its own
+    # bottom plate on the output, which carries C2 and hides the plate's load.
+    side = NEUTRAL_SIDE
+    plate_half = side / 2 + 1.2
+    axis = (trunk_x["inp"] + trunk_x["inn"]) / 2
+    first = trunk_x["inp"] - TRUNK_WIDTH / 2 - 1.2 - plate_half
+    line_in = min(y for y in low.values() if y is not None) - 2.0
+    capm_top = line_in - 1.0
+    capm_bottom = capm_top - side
+    via_level = capm_bottom - 1.0
+    plate_bottom = capm_bottom - 1.6
+
+    # outn one line below outp, as the array's lines are, so both trunks grow alike
+    line_out = {"outp": plate_bottom - 1.0, "outn": plate_bottom - 2.6}
+    centres = {"xneutralp": first, "xneutraln": 2 * axis - first}
+    for name, (top_net, bottom_net) in NEUTRALISERS.items():
+        x = centres[name]
+        rect("met3", x - plate_half, plate_bottom, x + plate_half, capm_top + 1.2)
+        rect("capm", x - side / 2, capm_bottom, x + side / 2, capm_top)
+
+        # top plate up to the input line
+        cy = (capm_top + capm_bottom) / 2
+        for i in range(4):
+            for j in range(4):
+                via3(x - 0.6 + 0.4 * i, cy - 0.6 + 0.4 * j)
+        rect("met4", x - 1.0, cy - 1.0, x + 1.0, line_in + 0.3)
+        tx = trunk_x[top_net]
+        rect("met4", x - 1.0, line_in - 0.3, tx, line_in + 0.3)
+        rect("met4", tx - 0.3, line_in - 0.3, tx + 0.3, line_in + 0.3)
+        via3(tx, line_in)
+
+        # bottom plate down to the output line
+        for i in range(4):
+            via3(x - 0.6 + 0.4 * i, via_level)
+        ly = line_out[bottom_net]
+        rect("met4", x - 1.0, ly - 0.3, x + 1.0, via_level + 0.3)
+        tx = trunk_x[bottom_net]
+        rect("met4", x - 1.0, ly - 0.3, tx, ly + 0.3)
+        rect("met4", tx - 0.3, ly - 0.3, tx + 0.3, ly + 0.3)
+        via3(tx, ly)
+        low[top_net] = min(low[top_net], line_in)
+        low[bottom_net] = min(low[bottom_net], ly)
+
+    # Run both input trunks over the same span, so that each input carries
+    # the same wire.
+    top_in = max(high["inp"], high["inn"])
+    high["inp"] = high["inn"] = top_in
+
+
 def main():
     output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/pomelo_sect3.gds"
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
@@ -566,6 +624,10 @@ def main():
         via3(tx, y)
         low[net] = y if low[net] is None else min(low[net], y)
         high[net] = y if high[net] is None else max(high[net], y)
+
+    # neutralising capacitors below the trunks
+    print("layout: drawing neutralising capacitors")
+    draw_neutralisers(trunk_x, low, high)
 
     # trunks, each only as long as its lines; ports labelled at the upper end
     ports = ("vdd", "vss", "inp", "inn", "outp", "outn", "dp", "dn", "gatep", "gaten",
