@@ -141,6 +141,6 @@ xhalfn vdd vss inn outn dn gaten nbias ncas pbias pcas pd pd_n pomelo_sect3_half
 * that acts as a negative conductance and lifts section 2's Q. A capacitor from
 * each input to the other half's output returns that current. The top plate
 * is on the input, so the bottom plate's load falls on the output and C2.
-xneutralp inp outn sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 $ 71 fF, near M1's Cgs; the filter's ripple is lowest from 60 to 80 fF
-xneutraln inn outp sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 $ mirror of xneutralp
+xneutralp inp outn sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ 53 fF, the least that brings the filter's peak at tt down to the prototype's 0.5 dB; more lowers the edge and the slow corner trims past code 28
+xneutraln inn outp sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ mirror of xneutralp
 .ends pomelo_sect3

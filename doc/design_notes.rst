@@ -1583,3 +1583,127 @@ The CI run on 25716b0 repeated every transistor figure of the table above,
 and the model bench on 0c448ed, with the writer mended, reads its bandwidth
 within 0.22 %, 0.002 % and 0.79 % of the transistors at tt, ss and ff at the
 codes its own search chose (17, 28 and 9).
+
+Neutralised input of section 3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Near f3 section 3's output swings about Q3 times its gate and lags it by
+about 90 degrees. M1's gate-source capacitance (40/0.35 um in ten fingers,
+about 80 fF) then draws a current from mid2 that acts as a negative
+conductance, and section 2's Q rises near f3. Below f3 the output is in
+phase and larger than the gate, so the same capacitance acts as a negative
+capacitance on mid2. On main at 409231f the trimmed response rose 1.54 dB
+above its 10 MHz level at 249 MHz at tt and 3.17 dB at 240 MHz at ss (ac
+bench, section 3 extracted), against the prototype's 0.48 dB. Each section
+fitted inside the filter matched its biquad within 0.1 dB, except section
+2's own response (mid2 over mid1), which rose 0.30, 1.15, 1.49 and 0.76 dB
+above its fit at 220, 240, 250 and 260 MHz.
+
+A capacitor Cn from each input to the other half's output returns that
+current. The two currents add to jw (Cgs + Cn) vin + jw (Cn - Cgs) vo, so
+with Cn near Cgs the input becomes a plain capacitance of about 2 Cgs. That
+load on mid2 lowers f2, and the held-code bandwidth falls with it.
+
+Ideal capacitors were tried first, on a copy of the ac bench's run at tt
+with section 3 extracted, from mid2p to voutn and from mid2n to voutp. The
+peak is the largest rise of the response above its 10 MHz level, and the
+ripple is the ac bench's figure from 1 to 200 MHz. The rows at 40 and
+120 fF come from an earlier trial of the same kind, which kept no code or
+bandwidth.
+
+======== ===== ============ ======= ======================
+Cn       code  bandwidth    ripple  peak
+======== ===== ============ ======= ======================
+none     17    265.1 MHz    0.84 dB 1.54 dB at 249 MHz
+40 fF    .     .            0.64 dB 0.74 dB at 246 MHz
+50 fF    17    263.1 MHz    0.59 dB 0.55 dB at 246 MHz
+60 fF    17    262.7 MHz    0.55 dB 0.45 dB at 64 MHz
+70 fF    17    262.2 MHz    0.51 dB 0.45 dB at 64 MHz
+80 fF    18    266.0 MHz    0.51 dB 0.46 dB at 176 MHz
+90 fF    18    265.5 MHz    0.57 dB 0.55 dB at 176 MHz
+120 fF   .     .            0.84 dB 0.81 dB at 176 MHz
+======== ===== ============ ======= ======================
+
+Each side then got a cap_mim_m3_1 with its top plate on the input, so the
+bottom plate's load falls on the output beside C2. The 5.8 um and 5.0 um
+squares were drawn, extracted and run on the ac bench at each corner
+(``signoff sim signoff/pomelo.toml ac --corner C --samples 0``). The other
+sides were run on copies of the 5.8 um run with only the two capacitors'
+w and l changed, and the 5.0 um copy agreed with its drawn run within
+5 mdB of ripple. Capacitance is the kit's at tt.
+
+====== ====== =================== =================== ===================
+side   Cn     tt                  ss                  ff
+====== ====== =================== =================== ===================
+none   .      17, 0.84, 1.54/249  28, 0.85, 3.17/240  8, 1.22, 0.49/153
+4.6    45 fF  17, 0.58, 0.65/246  28, 0.98, 2.28/235  9, 1.06, 0.73/162
+5.0    53 fF  17, 0.54, 0.50/246  28, 1.02, 2.15/235  9, 1.10, 0.79/162
+5.4    62 fF  17, 0.51, 0.45/64   29, 1.09, 2.06/238  9, 1.14, 0.86/162
+5.8    71 fF  17, 0.49, 0.47/172  29, 1.15, 1.91/238  9, 1.18, 0.94/162
+6.2    81 fF  18, 0.54, 0.51/176  not run             9, 1.23, 1.02/162
+====== ====== =================== =================== ===================
+
+Each entry gives the code, the ripple in dB and the peak in dB at its
+frequency in MHz. The 5.8 um square gave the lowest ripple at tt and was
+drawn first. It lowered the held-code bandwidth at tt from 265.1 to
+261.9 MHz, and the slow corner then trimmed to code 29 (trim bench at ss,
+trim_code row missed). The 5.0 um square is kept. It is the smallest side
+that brings the peak at tt down to the prototype's, and the slow corner
+stays at code 28. A copy with the 5.8 um square and section 2's C2 lowered
+by 150 fF (44.98 to 44.14 um) trimmed ss back to code 28, but the ripple at
+tt rose to 0.66 dB, so it was not kept.
+
+The peak falls from 1.54 to 0.50 dB at tt and from 3.17 to 2.15 dB at ss.
+At ff the dip near 200 MHz fills and the bump at 162 MHz rises from 0.49
+to 0.79 dB, so the ripple there falls from 1.22 to 1.10 dB. At ss the
+ripple rises from 0.85 to 1.02 dB. The loop bench's fits on the kept cell
+(``signoff sim signoff/pomelo.toml loop --corner C``) show why:
+
+======== ===== ============ ============ ============ ======= ======= =====
+corner   code  f1 / Q1      f2 / Q2      f3 / Q3      ring 2  margin  core
+======== ===== ============ ============ ============ ======= ======= =====
+tt       17    99.4/0.679   191.5/1.79   255.3/6.70   5.87    8.19    51.9
+ss       28    98.4/0.694   195.5/1.77   245.8/6.56   5.91    8.39    54.6
+ff       9     106.5/0.652  186.3/1.78   262.4/6.37   5.87    8.58    52.4
+======== ===== ============ ============ ============ ======= ======= =====
+
+Against the same table for e732d35 above, f2 falls by about 2 % and Q2
+rises from about 1.70 to 1.77 to 1.79, near the prototype's 1.81, because
+the negative capacitance below f3 is gone. The peak left at ss comes from
+section 3's place: at ss f3 sits 4.2 % below the prototype, f1 2.1 % below
+and f2 0.4 % above, and the higher Q2 now adds to the rise near 200 MHz. A
+change to section 3's capacitors would move every corner alike, so it was
+not tried. The ring margin of section 2 falls by about 0.4 dB and section
+3's inner margin rises by about 0.5 degrees.
+
+Section 3 alone (``signoff run signoff/pomelo_sect3.toml``, SIGNOFF PASS,
+DRC and LVS clean) reads Q3 6.69, 6.33 and 6.19 at tt, ss and ff, with the
+inner margin at 7.90, 8.36 and 8.58 degrees (codes 17, 30 and 9). Q3 stays
+in its window alone and in the filter, so C1 and C2 were not retuned. The
+trim bench at tt finds code 17, with the held-code bandwidth at 258.7 to
+265.0 MHz over supply and temperature. At ss it finds code 28, with 257.5 to
+264.5 MHz (259.5 to 266.7 MHz before), so the function_typical row at ss
+keeps 1.4 MHz above its 256.08 MHz floor.
+
+The capacitors sit below the trunks, mirrored about the middle of the two
+input trunks as the trunk pairs are, one beside the inp trunk and one
+beside the inn trunk. Each has its own met3 bottom plate. The input line
+leaves the top plate on met4 to its trunk, and the output line leaves the
+bottom plate below it on met4, outn one line below outp as at the array.
+Both input trunks run down to the input line and up to the same height, so
+each input carries the same wire. The extracted cell (``signoff extract``)
+holds 2.10 and 2.17 fF of wire from inp to outn and from inn to outp beside
+the capacitors, and the capacitors add 8.05 and 8.71 fF of wire to inp and
+inn. The 3.6 fF between the inputs (5.92 against 9.49 fF) was there before.
+The cell grows from 189.9 to 202.1 um in height.
+
+======================== ====================================== ==========================================
+failure                  cause                                  fix
+======================== ====================================== ==========================================
+trim code 29 at ss with  the lift near f3 had held the edge up, 5.0 um squares (53 fF), the smallest that
+5.8 um squares (71 fF)   and 2 Cn on mid2 lowers f2, so the     brings the peak at tt to the prototype's;
+                         held-code bandwidth fell 3.2 MHz at tt ss trims to code 28
+peak 2.15 dB at 235 MHz  f3 4.2 % below the prototype at ss     open
+at ss                    while f1 and f2 track, and Q2 now
+                         near 1.8
+======================== ====================================== ==========================================

@@ -25,7 +25,7 @@ CAPACITORS = {"xc1": 5, "xc2": 92}
 CAP_UNIT = 5.4
 
 # side of each neutralising capacitor, and the nets of its top and bottom plates
-NEUTRAL_SIDE = 5.8
+NEUTRAL_SIDE = 5.0
 NEUTRALISERS = {"xneutralp": ("inp", "outn"), "xneutraln": ("inn", "outp")}
 
 # source, drain and gate of each device in one half
