@@ -1685,6 +1685,34 @@ trim bench at tt finds code 17, with the held-code bandwidth at 258.7 to
 264.5 MHz (259.5 to 266.7 MHz before), so the function_typical row at ss
 keeps 1.4 MHz above its 256.08 MHz floor.
 
+Over its 30 fixed-seed mismatch samples at tt (``signoff sim
+signoff/pomelo.toml ac --corner tt``) the ac bench reads 0.487 to 1.124 dB
+of ripple, sample 1 again the worst, against 0.49 to 1.542 dB before. The
+nominal ripple fell from 0.84 to 0.54 dB, and that margin carries over to
+every sample, so the ripple_mismatch row is met.
+
+Section 2's own response (mid2 over mid1) was fitted from 1 to 210 MHz on a
+copy of the ac bench's run at tt that also writes mid1 and mid2 (code 17 in
+both). Its rise above the fit is:
+
+============= ======= ======= ======= ======= ===============
+cell          220     240     250     260     fit f2 / Q2
+============= ======= ======= ======= ======= ===============
+409231f       +0.35   +1.20   +1.54   +0.82   195.0/1.71
+53 fF         +0.16   +0.39   +0.35   -0.01   191.3/1.79
+============= ======= ======= ======= ======= ===============
+
+The rise is in dB at each frequency in MHz. About a quarter of the lift is
+left, since 53 fF is less than M1's Cgs. A larger capacitor takes more of
+it out at tt but costs the slow corner its code, as the trials above show.
+
+``signoff run signoff/pomelo.toml -j 3`` on this cell ends SIGNOFF OPEN
+with 15 of 16 rows met and hd3 open: -34.4, -37.1 and -38.0 dBc at tt, ss
+and ff (-34.3, -37.0 and -36.6 dBc before). Rejection at 528 MHz reads
+55.7 to 57.7 dB, wake 97.97 to 107.97 ns, supply current 5.46 mA and
+power-down current 0.043 uA. The noise stretch row reads 1061.9 uV against
+1046.3 uV before.
+
 The capacitors sit below the trunks, mirrored about the middle of the two
 input trunks as the trunk pairs are, one beside the inp trunk and one
 beside the inn trunk. Each has its own met3 bottom plate. The input line
