@@ -58,35 +58,31 @@ x1 sum gate rail select vdd pomelo_bias_dac8
 .ends pomelo_bias_dac16
 
 * section sink unit with its cascode
-.subckt pomelo_bias_sink drain gate ncas vss
-xunit middle gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the section sinks
-xcascode drain ncas middle vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the section cascodes
+.subckt pomelo_bias_sink drain gate ncas vss width=4
+xunit middle gate vss vss sky130_fd_pr__nfet_01v8 w={width} l=0.5 ad={0.29*width} as={0.29*width} pd={2*width+0.58} ps={2*width+0.58} $ as the section sinks
+xcascode drain ncas middle vss sky130_fd_pr__nfet_01v8 w={width} l=0.5 ad={0.29*width} as={0.29*width} pd={2*width+0.58} ps={2*width+0.58} $ as the section cascodes
 cwire middle vss 1f
 .ends pomelo_bias_sink
 
 * fold unit, a section sink feeding a section source as a diode
-.subckt pomelo_bias_fold1 pline nline ncas pcas pd vdd vss
+* The cascode gate is pcas, which sits at a fixed level above vss, so the
+* diode's Vsd follows vdd as the copies' Vsd does. Each line sizes the
+* cascode so that the diode's drain sits near the level its copies see.
+.subckt pomelo_bias_fold1 pline nline ncas pcas pd vdd vss cascode_width=20 cascode_length=0.5
 xheader top pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the section headers
 xsource middle pline top vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the section sources
-xcascode pline pcas middle vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as section 3's cascodes
+xcascode pline pcas middle vdd sky130_fd_pr__pfet_01v8 w={cascode_width} l={cascode_length} ad={0.29*cascode_width} as={0.29*cascode_width} pd={2*cascode_width+0.58} ps={2*cascode_width+0.58}
 xsink pline nline ncas vss pomelo_bias_sink
 cwire middle vss 1f
 .ends pomelo_bias_fold1
-.subckt pomelo_bias_fold2 pline nline ncas pcas pd vdd vss
-x0 pline nline ncas pcas pd vdd vss pomelo_bias_fold1
-x1 pline nline ncas pcas pd vdd vss pomelo_bias_fold1
+.subckt pomelo_bias_fold2 pline nline ncas pcas pd vdd vss cascode_width=20 cascode_length=0.5
+x0 pline nline ncas pcas pd vdd vss pomelo_bias_fold1 cascode_width={cascode_width} cascode_length={cascode_length}
+x1 pline nline ncas pcas pd vdd vss pomelo_bias_fold1 cascode_width={cascode_width} cascode_length={cascode_length}
 .ends pomelo_bias_fold2
-.subckt pomelo_bias_fold4 pline nline ncas pcas pd vdd vss
-x0 pline nline ncas pcas pd vdd vss pomelo_bias_fold2
-x1 pline nline ncas pcas pd vdd vss pomelo_bias_fold2
+.subckt pomelo_bias_fold4 pline nline ncas pcas pd vdd vss cascode_width=20 cascode_length=0.5
+x0 pline nline ncas pcas pd vdd vss pomelo_bias_fold2 cascode_width={cascode_width} cascode_length={cascode_length}
+x1 pline nline ncas pcas pd vdd vss pomelo_bias_fold2 cascode_width={cascode_width} cascode_length={cascode_length}
 .ends pomelo_bias_fold4
-
-* pcas unit, one coded sink unit into a pfet diode
-* The sink sits without its cascode, because pcas is too low to hold both.
-.subckt pomelo_bias_pcas1 pcas nbias rail vdd vss
-xsink pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one section unit, so pcas follows the code
-xdiode pcas pcas rail vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ leaves the sources about 90 mV over Vdsat at tt, 64 mV at ss
-.ends pomelo_bias_pcas1
 
 * CTAT core
 .subckt pomelo_bias_core vdd vss rail ptatp feed gate drive sense pd
@@ -147,7 +143,7 @@ xinverter0 code0_n code0 vdd vss pomelo_bias_inverter
 xrailcore railcore pd vdd pomelo_bias_rail width=16 $ drop under 10 mV
 xrailncas railncas pd vdd pomelo_bias_rail width=11 $ drop matched to the core rail
 xrailcascode railcascode pd vdd pomelo_bias_rail width=2.8 $ drop matched to the core rail
-xrailpcas railpcas pd vdd pomelo_bias_rail width=16 $ four pcas units
+xrailpcas railpcas pd vdd pomelo_bias_rail width=4
 xrailnbias railnbias pd vdd pomelo_bias_rail width=8
 xrailnbias1 railnbias1 pd vdd pomelo_bias_rail width=8
 
@@ -180,7 +176,7 @@ xclampctatn ctatn pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xcascodefeed cascodelevel ptatp railcascode vdd pomelo_bias_pfet4 width=4 length=2
 xcascodediode cascodelevel cascodelevel vss vss pomelo_bias_nfet4 width=1 length=2
 xcascodesink cascode cascodelevel vss vss pomelo_bias_nfet4 width=1 length=2
-xcascodepfet cascode cascode railcore vdd sky130_fd_pr__pfet_01v8 w=1.12 l=1.8 ad=0.325 as=0.325 pd=2.82 ps=2.82 $ sets the level near 0.38 V
+xcascodepfet cascode cascode railcore vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1.8 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ leaves the banks about 0.3 V, so their current holds against vdd
 xclampcascode cascode pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the cascodes on in power-down
 
 * ncas level, 16 PTAT units
@@ -198,8 +194,11 @@ xnbiasptat2 sharesnbias iref vss vss pomelo_bias_nfet2 width=1 length=2
 xnbiasptat1 sharesnbias iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbiasctat sharesnbias ctatn vss vss pomelo_bias_nfet2 width=0.5 length=2
 xnbiassharecascode mixnbias ncas sharesnbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the shares against vdd
-xnbiasmix8 mixnbias mixnbias railnbias vdd pomelo_bias_pfet8 width=4 length=2
-xnbiasmixtrim mixnbias mixnbias railnbias vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ trims the line to 25 uA a section unit
+* The mix diode sits under a cascode on the bank's own cascode level, so
+* the diode and the bank units keep the same Vsd as vdd moves.
+xnbiasmix8 mixdrainnbias mixnbias railnbias vdd pomelo_bias_pfet8 width=4 length=2
+xnbiasmixtrim mixdrainnbias mixnbias railnbias vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trims the line to 25 uA a section unit
+xnbiasmixcascode mixnbias cascode mixdrainnbias vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ bank cascode density at code 16
 xkicknbias mixnbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the mirror fully on
 
 * nbias DAC bank, 18 fixed and 31 coded units, 1.47 uA a unit at code 16
@@ -218,17 +217,23 @@ xnbiasdiode1 nbias nbias ncas vss pomelo_bias_sink
 xclampnbias nbias pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the line to vss
 
 * pbias folded from nbias, 8 sink units into 8 source units
-xpbiasfold pbias nbias ncas pcas pd vdd vss pomelo_bias_fold4
-xpbiasfold4 pbias nbias ncas pcas pd vdd vss pomelo_bias_fold4
+* The cascode runs at half the density of section 3's cascodes, so the
+* diode's Vsd sits between that of section 3's sources and section 2's.
+xpbiasfold pbias nbias ncas pcas pd vdd vss pomelo_bias_fold4 cascode_width=40 cascode_length=0.5
+xpbiasfold4 pbias nbias ncas pcas pd vdd vss pomelo_bias_fold4 cascode_width=40 cascode_length=0.5
+xpbiastrim pbias nbias ncas vss pomelo_bias_sink width=0.8 $ a fifth of a unit, holds IBP/IBN where the sections were tuned
 xclamppbias pbias pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the line to vdd
 
-* pcas from four coded sink units
-* Four units, not one, pull pcas down from the level its diodes reach before
-* nbias is up, so the p lines settle about 30 ns sooner at wake.
-xpcas0 pcas nbias railpcas vdd vss pomelo_bias_pcas1
-xpcas1 pcas nbias railpcas vdd vss pomelo_bias_pcas1
-xpcas2 pcas nbias railpcas vdd vss pomelo_bias_pcas1
-xpcas3 pcas nbias railpcas vdd vss pomelo_bias_pcas1
+* pcas level above vss
+* pcas is the gate difference of a narrow and a wide nfet at PTAT current,
+* 0.20 V at 27 C and 0.16 to 0.24 V from -40 to 85 C at every corner.
+* Referred to vss, it moves the drains of the fold diodes and of section 3's
+* sources with vss, as section 1 and 2 hold their outputs, so every p copy
+* and its diode see the same change of Vsd with vdd.
+xpcasfeed pcasgate ptatp railpcas vdd pomelo_bias_pfet8 width=4 length=2 $ 8 PTAT units, charge the follower gate in about 30 ns at wake
+xpcasdiode pcasgate pcasgate vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ narrow, 10 uA in moderate inversion
+xpcasfollower railpcas pcasgate pcas vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ wide, 20 uA near weak inversion
+xpcassink pcas iref vss vss pomelo_bias_nfet8 width=2 length=2 $ 8 reference units, so the follower settles the line within the wake
 xclamppcas pcas pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds every cascode on in power-down
 
 * nbias1 mix, k = 1.0: 11 PTAT and 3 CTAT shares into 31.9 bank units
@@ -238,11 +243,13 @@ xnbias1ptat1 sharesnbias1 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 a
 xnbias1ctat2 sharesnbias1 ctatn vss vss pomelo_bias_nfet2 width=0.5 length=2
 xnbias1ctat1 sharesnbias1 ctatn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnbias1sharecascode mixnbias1 ncas sharesnbias1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the shares against vdd
-xnbias1mix16 mixnbias1 mixnbias1 railnbias1 vdd pomelo_bias_pfet16 width=4 length=2
-xnbias1mix8 mixnbias1 mixnbias1 railnbias1 vdd pomelo_bias_pfet8 width=4 length=2
-xnbias1mix4 mixnbias1 mixnbias1 railnbias1 vdd pomelo_bias_pfet4 width=4 length=2
-xnbias1mix2 mixnbias1 mixnbias1 railnbias1 vdd pomelo_bias_pfet2 width=4 length=2
-xnbias1mixtrim mixnbias1 mixnbias1 railnbias1 vdd sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ trims the line to 25 uA a section unit
+* mix diode under a cascode, as for nbias
+xnbias1mix16 mixdrainnbias1 mixnbias1 railnbias1 vdd pomelo_bias_pfet16 width=4 length=2
+xnbias1mix8 mixdrainnbias1 mixnbias1 railnbias1 vdd pomelo_bias_pfet8 width=4 length=2
+xnbias1mix4 mixdrainnbias1 mixnbias1 railnbias1 vdd pomelo_bias_pfet4 width=4 length=2
+xnbias1mix2 mixdrainnbias1 mixnbias1 railnbias1 vdd pomelo_bias_pfet2 width=4 length=2
+xnbias1mixtrim mixdrainnbias1 mixnbias1 railnbias1 vdd sky130_fd_pr__pfet_01v8 w=11.5 l=2 ad=3.34 as=3.34 pd=23.58 ps=23.58 $ trims the line to 25 uA a section unit
+xnbias1mixcascode mixnbias1 cascode mixdrainnbias1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ bank cascode density at code 16
 xkicknbias1 mixnbias1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the mirror fully on
 
 * nbias1 DAC bank, 44 fixed and 31 coded units, 0.41 uA a unit at code 16
@@ -265,8 +272,11 @@ xnbias1diode nbias1 nbias1 ncas vss pomelo_bias_sink
 xclampnbias1 nbias1 pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the line to vss
 
 * pbias1 folded from nbias1, 8 sink units into 8 source units
-xpbias1fold pbias1 nbias1 ncas pcas pd vdd vss pomelo_bias_fold4
-xpbias1fold4 pbias1 nbias1 ncas pcas pd vdd vss pomelo_bias_fold4
+* A short cascode drops about 0.25 V less than section 3's, so the diode's
+* drain sits near section 1's output level.
+xpbias1fold pbias1 nbias1 ncas pcas pd vdd vss pomelo_bias_fold4 cascode_width=10 cascode_length=0.15
+xpbias1fold4 pbias1 nbias1 ncas pcas pd vdd vss pomelo_bias_fold4 cascode_width=10 cascode_length=0.15
+xpbias1trim pbias1 nbias1 ncas vss pomelo_bias_sink width=1.8 $ 0.45 unit, holds IBP/IBN where the section was tuned
 xclamppbias1 pbias1 pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the line to vdd
 
 * estimated wire load
@@ -289,6 +299,7 @@ cwire_railcore railcore vss 3f
 cwire_railnbias railnbias vss 3f
 cwire_railnbias1 railnbias1 vss 3f
 cwire_iref iref vss 5f
+cwire_pcasgate pcasgate vss 3f
 .ends pomelo_bias_open
 
 .subckt pomelo_bias vdd vss iref code4 code3 code2 code1 code0 pd nbias ncas pbias pcas nbias1 pbias1 pd_n
