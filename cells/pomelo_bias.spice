@@ -221,7 +221,7 @@ xclampnbias nbias pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * diode's Vsd sits between that of section 3's sources and section 2's.
 xpbiasfold pbias nbias ncas pcas pd vdd vss pomelo_bias_fold4 cascode_width=40 cascode_length=0.5
 xpbiasfold4 pbias nbias ncas pcas pd vdd vss pomelo_bias_fold4 cascode_width=40 cascode_length=0.5
-xpbiastrim pbias nbias ncas vss pomelo_bias_sink width=0.8 $ a fifth of a unit, holds IBP/IBN where the sections were tuned
+xpbiastrim pbias nbias ncas vss pomelo_bias_sink width=1.16 $ 0.29 unit, holds IBP/IBN where the sections were tuned
 xclamppbias pbias pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the line to vdd
 
 * pcas level above vss
@@ -276,7 +276,7 @@ xclampnbias1 nbias1 pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 * drain sits near section 1's output level.
 xpbias1fold pbias1 nbias1 ncas pcas pd vdd vss pomelo_bias_fold4 cascode_width=10 cascode_length=0.15
 xpbias1fold4 pbias1 nbias1 ncas pcas pd vdd vss pomelo_bias_fold4 cascode_width=10 cascode_length=0.15
-xpbias1trim pbias1 nbias1 ncas vss pomelo_bias_sink width=1.8 $ 0.45 unit, holds IBP/IBN where the section was tuned
+xpbias1trim pbias1 nbias1 ncas vss pomelo_bias_sink width=2 $ half a unit, holds IBP/IBN where the section was tuned
 xclamppbias1 pbias1 pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the line to vdd
 
 * estimated wire load
