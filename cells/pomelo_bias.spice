@@ -221,17 +221,17 @@ xclampnbias nbias pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * diode's Vsd sits between that of section 3's sources and section 2's.
 xpbiasfold pbias nbias ncas pcas pd vdd vss pomelo_bias_fold4 cascode_width=40 cascode_length=0.5
 xpbiasfold4 pbias nbias ncas pcas pd vdd vss pomelo_bias_fold4 cascode_width=40 cascode_length=0.5
-xpbiastrim pbias nbias ncas vss pomelo_bias_sink width=1.16 $ 0.29 unit, holds IBP/IBN where the sections were tuned
+xpbiastrim pbias nbias ncas vss pomelo_bias_sink width=0.8 $ a fifth of a unit, holds IBP/IBN where the sections were tuned
 xclamppbias pbias pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the line to vdd
 
 * pcas level above vss
 * pcas is the gate difference of a narrow and a wide nfet at PTAT current,
-* 0.20 V at 27 C and 0.16 to 0.24 V from -40 to 85 C at every corner.
+* 0.235 V at 27 C and about 0.20 to 0.27 V from -40 to 85 C at every corner.
 * Referred to vss, it moves the drains of the fold diodes and of section 3's
 * sources with vss, as section 1 and 2 hold their outputs, so every p copy
 * and its diode see the same change of Vsd with vdd.
 xpcasfeed pcasgate ptatp railpcas vdd pomelo_bias_pfet8 width=4 length=2 $ 8 PTAT units, charge the follower gate in about 30 ns at wake
-xpcasdiode pcasgate pcasgate vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ narrow, 10 uA in moderate inversion
+xpcasdiode pcasgate pcasgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, 10 uA in strong inversion
 xpcasfollower railpcas pcasgate pcas vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ wide, 20 uA near weak inversion
 xpcassink pcas iref vss vss pomelo_bias_nfet8 width=2 length=2 $ 8 reference units, so the follower settles the line within the wake
 xclamppcas pcas pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds every cascode on in power-down
