@@ -1735,3 +1735,107 @@ peak 2.15 dB at 235 MHz  f3 4.2 % below the prototype at ss     open
 at ss                    while f1 and f2 track, and Q2 now
                          near 1.8
 ======================== ====================================== ==========================================
+
+p folds on a pcas level above vss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plain sources of sections 1 and 2 see a Vsd of vdd - y, and y is held
+above vss. The fold diodes and section 3's sources used to sit on a pcas
+taken from vdd, so their Vsd stayed fixed while the copies' Vsd followed
+vdd. pcas is now the gate difference of a narrow nfet diode (1/2 um, 10 uA
+PTAT) and a wide follower (80/0.5 um, 20 uA), 0.235 V at 27 C at every
+corner and within 8 mV from 1.71 to 1.89 V. Every p copy and every fold diode
+then sees the same change of Vsd with vdd. The fold cascodes are sized per
+line. pbias1's is 10/0.15 um, so its diode sits near section 1's Vsd. pbias's
+is 40/0.5 um, which places its diode between section 3's sources and
+section 2's. The n mix diodes sit under a cascode on the bank's cascode
+level, so mix and bank units keep the same Vsd. Fractional fold sinks (1.16
+and 2 um) and the mix trim devices (4 and 11.5 um) put IBN and IBP of
+sections 1 and 2 back within 0.2 % of their earlier values at tt, 27 C,
+1.8 V and code 17. The four coded pcas units are gone, which saves about
+70 uA.
+
+A shared pbias cannot follow both section 2 and section 3. Section 3's
+drain cascode needs its source about 0.25 V above d, and d reaches 1.03 V
+at ff, 85 C, code 28, so its sources cannot sit at section 2's y (1.06 V
+there).
+
+Supply, ``line_supply.sp`` at tt, move from 1.71 to 1.89 V in percent:
+
+====== ==== ====== ====== ====== ====== ====== ====== ===== =====
+temp   code IBN1   IBP1   I1 s1  IBN2   IBP2   I1 s2  ID3   IO3
+====== ==== ====== ====== ====== ====== ====== ====== ===== =====
+-40    3    0.45   0.49   0.38   0.31   0.53   -0.03  0.32  0.39
+-40    28   0.81   0.59   1.24   0.43   0.55   0.27   0.91  1.21
+27     3    0.42   0.47   0.33   0.30   0.20   0.47   0.32  0.39
+27     16   0.60   0.50   0.78   0.35   0.12   0.74   0.55  0.73
+27     28   0.82   0.57   1.33   0.43   0.07   1.00   1.05  1.48
+85     28   0.96   0.66   1.61   0.62   -0.06  1.84   1.39  1.96
+====== ==== ====== ====== ====== ====== ====== ====== ===== =====
+
+The block before this change read IBP1 1.3 to 1.7 %, IBP2 1.9 to 2.1 %, I1
+-2.3 to +0.5 % and section 3 0.25 to 0.67 % at tt, 27 C. The 0.5 % goal is
+still missed. What is left is the drift of the nbias lines themselves
+(0.16 to 0.42 % at the fold units), section 1's sink, whose Vds is x1
+(0.12 to 0.2 V, at or below Vdsat at ss), and section 3's sources, which
+now follow vdd like section 2's copies.
+
+Tracking, ``tracking.sp`` at tt, f2/f1 and f3/f1 normalised at code 14 and
+27 C:
+
+====== ============= ============= =============
+temp   code 3        code 14       code 28
+====== ============= ============= =============
+-40    0.816/0.850   0.978/0.970   1.091/1.026
+27     0.833/0.889   1.000/1.000   1.113/1.039
+85     0.834/0.886   1.000/0.978   1.117/0.993
+====== ============= ============= =============
+
+The block before this change read 0.845/0.906 and 1.103/1.029 at 27 C. Section 2 still moves
+x1.82 from code 3 to 28 (x1.81 before), against x1.36 for section 1 and
+x1.59 for section 3. The replica does not fix this. It is set by the
+sections, not by IBP: all three line currents grow about x2.2, and section
+2's devices sit near weak inversion (gm/I 12 to 14), so f2 grows about as
+I^0.75, while section 3's grow as I^0.58. Section 1's 44 fixed units keep
+its line current to x1.49 on purpose. Q2 now rises with the code (1.58 to
+1.75 against 1.66 to 1.73), because the old diode's coded Vsd had offset
+part of it.
+
+Sign-off benches with the final block (section 3 extracted):
+
+========================== =============== =============== ===============
+figure                     tt              ss              ff
+========================== =============== =============== ===============
+trim code                  17              27              9
+bandwidth, held code (MHz) 262.8 to 266.5  259.3 to 263.6  265.5 to 267.5
+ripple (trim bench)        0.96 dB         1.01 dB         1.28 dB
+wake                       95.97 ns        107.97 ns       89.39 ns
+bias core margin           51.9 deg        not run         not run
+Q3, ring 2                 6.62, 6.32 dB   not run         not run
+supply current             5.40 mA         not run         not run
+========================== =============== =============== ===============
+
+The ripple is worse than before at every corner (0.84, 0.85 and 1.22 dB).
+The ac bench with 30 samples ran at tt on the first version of this block
+(pcas 0.20 V, fold trims set at 1.71 V). It read 0.96 dB nominal and 0.59
+to 1.78 dB over the samples, with 2 samples above 1.5 dB. It was not rerun
+on the final block.
+
+Attempts:
+
+- pcas at vss: section 3's drain cascode fell into triode at ff, 85 C,
+  code 28 (-57 mV). pcas was raised to about 0.2 V.
+- Fold diodes held at each section's y by a cascode with its gate at vss:
+  section 3's currents moved -1.1 % against +0.4 %. pcas now feeds the fold
+  cascodes and section 3's alike.
+- pcas from 2.5 and 5 uA: wake went from 98 to 127 ns at tt, because the
+  follower gate charged slowly. The level now runs on 10 and 20 uA (96 ns).
+- Fold trims set at 1.71 V missed the sections' tuning by 0.4 to 0.8 % at
+  1.8 V. They are now set at 1.8 V.
+- pcas 0.20 V with 1.8 V trims: section 3 ran 1.4 % high and ff ripple
+  read 1.57 dB. pcas went to 0.235 V (1.28 dB). Section 3's output source
+  keeps 51 mV over Vdsat at ss, -40 C, 1.71 V, code 28, the same as the
+  lowest margin of the block before this change.
+- Longer sink cascodes (8/1 um) and bank cascodes (160/1 um) cut the line
+  drift at code 28 from 0.42 to 0.30 %. They shifted the static currents,
+  so they were not kept.
