@@ -197,17 +197,17 @@ Findings on the drawn filter and the model
      - Tiny line references and separate n and p chains give sigma(I1) near 9 % in section 1 and 6 % in section 2, and 4 of 30 mismatch samples exceed 1.5 dB of ripple.
      - high
      - each p line folded from its own n line by 8 units identical to the section sinks, so the n chain's error moves IBN and IBP alike; one mix and one DAC bank per line pair
-     - row ripple_mismatch (open at 1 of 30 samples, 1.54 dB); sigma(I1) of the block alone in the design notes
+     - row ripple_mismatch, met at 0.49 to 1.12 dB once section 3's input was neutralised (R35) and the nominal ripple fell; sigma(I1) of the block alone in the design notes
    * - R31
      - The filter loses 5.2 dB at tt, 2.4 dB of it in section 1's M2 (gm/gds 7.9).
      - medium
-     - a longer section 1 M2 was tried and gave back 1.8 dB, but lifted section 2's output past section 3's input window; ac bench prints gain_db
-     - open, listed as gain in ``signoff/pending``
+     - a longer section 1 M2 was tried and gave back 1.8 dB, but lifted section 2's output past section 3's input window; the ac bench prints the gain of each section
+     - row passband_gain at -6.5 dB holds this cut's gain; the plan's -3 dB is open, listed as gain_budget in ``signoff/pending``
    * - R32
      - The uncascoded IBP sources copy a reference that sits at another Vsd, so IBP moves about 10 %/V with vdd - y and section 2's f0 moves x1.81 from code 3 to 28 against x1.61.
      - medium
-     - none yet
-     - open, listed as bias_replica and tracking in ``signoff/pending``
+     - pcas made a level above vss (0.235 V) on which the fold diodes and section 3's sources sit, so every p copy and fold diode sees the same change of Vsd with vdd; IBP now moves 0.66 % at most from 1.71 to 1.89 V
+     - supply and tracking tables in the design notes; the 0.5 % line drift and the 1 % relative f0 are open, listed as bias_supply and tracking in ``signoff/pending``, because section 2's own inversion level sets its code exponent
    * - R33
      - The bias cell is a flattened generator output of 705 device lines, so no ratio can be read.
      - medium
@@ -217,12 +217,12 @@ Findings on the drawn filter and the model
      - Q3 reads 6.05 in the filter and 5.94 alone at ff against 5.86, with no mismatch run, and pcas comes from a PTAT diode that does not follow the code.
      - medium
      - section 3's M2 at 24/0.18 um with C1 and C2 rescaled, and pcas taken from four coded sink units
-     - rows q3_section and q at every corner; section 3 alone over 30 mismatch samples; the loop bench over mismatch is listed as q3_mismatch
+     - rows q3_section and q at every corner; row q3_mismatch on the ac bench's fit of section 3 over 30 mismatch samples
    * - R35
      - The trimmed response rises 1.36 dB above its 10 MHz level at 250 MHz at tt, outside the 1 to 200 MHz ripple row.
      - medium
-     - none yet
-     - open, listed as passband_edge in ``signoff/pending``
+     - section 3's M1 Cgs draws a current from mid2 near f3 that lifts section 2's Q, so a 53 fF MIM capacitor from each input to the other half's output neutralises it; the peak falls to 0.50 dB at tt
+     - ac bench peak_db and section fits; the 2.15 dB peak left at ss, where f3 sits 4.2 % below the prototype, is open as passband_edge in ``signoff/pending``
    * - R36
      - Section 3's supply wires carry 2.12 mA on 0.5 um of metal 2 through one via2 (4.2 mA/um).
      - high
