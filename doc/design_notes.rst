@@ -1839,3 +1839,153 @@ Attempts:
 - Longer sink cascodes (8/1 um) and bank cascodes (160/1 um) cut the line
   drift at code 28 from 0.42 to 0.30 %. They shifted the static currents,
   so they were not kept.
+
+Filter with the neutralised section 3 and the pcas level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from the CI run on a5a3b4b (``.ci/run`` on a clean
+clone), which holds both changes above: section 3's input neutralised by
+53 fF on each side, and the p folds on the 0.235 V pcas level. Section 3 is
+extracted. ``signoff run signoff/pomelo.toml`` ends SIGNOFF OPEN with 17 of
+18 rows met and hd3 open, and section 3 alone ends SIGNOFF PASS.
+
+========================== =============== =============== ===============
+figure                     tt              ss              ff
+========================== =============== =============== ===============
+trim code                  17              28              9
+bandwidth, held code (MHz) 260.8 to 264.0  260.7 to 264.6  262.5 to 265.3
+ripple, 1 to 200 MHz       0.67 dB         1.24 dB         1.31 dB
+peak to 264 MHz            0.44 dB         2.53 dB         0.62 dB
+passband gain              -5.30 dB        -6.15 dB        -6.07 dB
+attenuation at 528 MHz     56.4 dB         56.1 dB         55.7 dB
+rejection at 528 MHz       56.9 dB         56.8 dB         56.0 dB
+HD3, 80 MHz                -34.4 dBc       -38.4 dBc       -37.9 dBc
+wake                       95.97 ns        107.97 ns       89.83 ns
+section 3 inner margin     8.18 deg        8.48 deg        8.60 deg
+ring margin, smaller       5.93 dB         5.90 dB         6.04 dB
+bias core margin           51.9 deg        54.6 deg        52.4 deg
+========================== =============== =============== ===============
+
+The supply current reads 5.40 mA at tt, the power-down current 0.039 uA at
+ff and the noise 1062.9 uV at tt. The ripple at ss and ff rose against the
+block before the pcas level (0.85 and 1.22 dB on e732d35) and stays inside
+the row.
+
+Sections against the plan
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each section is fitted inside the trimmed filter by the ac bench
+(``benches/include/section_fits.inc``): f0 and Q of sections 1 and 2 from
+their own responses, and f0, Q and the zero of section 3 from its own. The
+plan places them at 100.5 MHz and 0.68, 194.8 MHz and 1.81, and 256.5 MHz
+and 6.51.
+
+====== ============== ============== ============== ==========================
+corner f1 / Q1        f2 / Q2        f3 / Q3        gain of 1, 2, 3
+====== ============== ============== ============== ==========================
+tt     99.22 / 0.679  191.46 / 1.778 255.74 / 6.69  -4.10, -1.08, -0.15 dB
+ss     99.88 / 0.693  199.45 / 1.777 247.95 / 6.54  -5.21, -0.80, -0.17 dB
+ff     106.00 / 0.651 184.41 / 1.741 261.60 / 6.35  -4.50, -1.45, -0.14 dB
+====== ============== ============== ============== ==========================
+
+At tt every section sits within 1.7 % of its f0 and 2.8 % of its Q. Over
+process section 2 moves against the others: it sits 2.4 % high at ss and
+5.3 % low at ff, while section 3 sits 3.3 % low at ss and 2.0 % high at ff.
+The trim holds the bandwidth, so the sections' spread shows in the shape.
+At ss the low f3 and the high f2 lift the response 2.53 dB above its 10 MHz
+level near the edge, and at ff the low f2 leaves the ripple at 1.31 dB.
+This is the tracking item of the pending list seen over process: section
+2's devices run near weak inversion, so its f0 follows the process and the
+code more strongly than the others'. Section 1 costs most of the gain
+(gain1), section 3 almost none.
+
+HD3 shares and trough margins
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The hd3 bench of the same run, each share at the filter output and each
+margin Vds - Vdsat at the trough from the device's own vdsat:
+
+============================== ========= ========= =========
+figure                         tt        ss        ff
+============================== ========= ========= =========
+HD3                            -34.4 dBc -38.4 dBc -37.9 dBc
+share, section 1               -46.1 dBc -38.5 dBc -48.3 dBc
+share, section 2               -36.3 dBc -38.6 dBc -40.4 dBc
+share, section 3               -67.9 dBc -54.9 dBc -71.8 dBc
+margin, section 1 sink         -17 mV    -40 mV    17 mV
+margin, section 1 source       415 mV    262 mV    575 mV
+margin, section 2 sink         153 mV    215 mV    97 mV
+margin, section 2 source       290 mV    39 mV     556 mV
+margin, section 3 M1           207 mV    120 mV    313 mV
+margin, section 3 M2           376 mV    541 mV    219 mV
+margin, section 3 source       161 mV    52 mV     280 mV
+margin, section 3 cascode      629 mV    572 mV    709 mV
+============================== ========= ========= =========
+
+Section 2 sets the row at tt and ff. At ss section 1's sink sits 40 mV
+inside triode at the trough and its share rises to that of section 2, so
+the ss figure is not a margin. Section 1's sink also sits 17 mV inside
+triode at tt. The row stays open with the attempts recorded above.
+
+Mismatch
+^^^^^^^^
+
+Over the 30 fixed-seed samples at tt, each trimmed on its own, the ripple
+reads 0.488 to 1.219 dB (sample 25 the worst) and Q3 6.608 to 6.715. The
+codes fall on 16 (4 samples), 17 (15), 18 (9) and 19 (2). The sections'
+fitted f0 spread with a sigma of 2.2 % for f1, 0.96 % for f2 and 0.87 % for
+f3, so section 1 carries the largest error. Its lines mirror from the
+nbias1 diode, which is one unit. A diode of several units was not tried.
+
+Noise shares
+^^^^^^^^^^^^
+
+``benches/design/noise_shares.py`` reran the run's noise deck at tt with
+ngspice's per-device summary and grouped each device's share of the output
+noise power. It reads 1062.9 uV in all, 0.1 % of it outside the
+transistors.
+
+========================= ======= ==========
+group                     share   input, rms
+========================= ======= ==========
+section 2 sink            28.3 %  565.4 uV
+section 3 follower        25.3 %  535.0 uV
+section 2 follower        15.4 %  416.7 uV
+section 2 feedback        8.5 %   309.5 uV
+section 3 sources         5.9 %   258.1 uV
+section 2 source          4.2 %   217.2 uV
+section 1 feedback        3.2 %   190.0 uV
+section 1 source          2.3 %   159.6 uV
+section 3 feedback        1.9 %   145.4 uV
+section 1 sink            1.8 %   141.4 uV
+section 1 follower        1.4 %   124.2 uV
+section 3 switches        0.6 %   85.0 uV
+section 3 cascodes        0.6 %   81.1 uV
+section 2 switch          0.5 %   71.4 uV
+others                    0.2 %   below 60 uV each
+========================= ======= ==========
+
+Section 2's sink and section 3's follower give more than half the noise
+power, and section 2 as a whole 57 %. The bias block's share is nil, since
+its lines reach both halves alike and their noise stays common mode. The
+sinks' and followers' gm/I were not read in this run.
+
+Design failures of this cut
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+================================ ======================================= =========================================
+failure                          cause                                   fix
+================================ ======================================= =========================================
+trim code 29 at ss with 71 fF    2 Cn on mid2 lowers f2, and the held    53 fF neutralisers; ss trims to code 28
+neutralisers                     bandwidth fell 3.2 MHz at tt
+section 3 drain cascode in       pcas at vss leaves no Vds at ff, 85 C,  pcas raised above vss
+triode at ff                     code 28 (-57 mV)
+wake 127 ns                      pcas level fed from 2.5 and 5 uA        level fed from 10 and 20 uA (96 ns)
+                                 charged its follower gate slowly
+sections off tune by 0.4 to      fold trims set at 1.71 V                trims set at 1.8 V
+0.8 % at 1.8 V
+ripple 1.57 dB at ff             pcas at 0.20 V ran section 3 1.4 %      pcas at 0.235 V (1.31 dB in the CI run)
+                                 high
+peak 2.53 dB at ss               section 3 3.3 % low and section 2       open (passband_edge)
+                                 2.4 % high at ss
+================================ ======================================= =========================================

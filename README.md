@@ -14,8 +14,8 @@ Section 3 is drawn, and every row runs with its extracted netlist. A
 real-number SystemVerilog model of the whole filter, fitted on the
 transistors at each corner, carries the production trim for the receiver's
 chip-level simulations. The filter meets every row of its specification at
-ss, tt and ff except HD3 and the ripple over the mismatch run (one sample of
-30 above the limit), and it misses the noise stretch (see `signoff/pending`).
+ss, tt and ff except HD3, and it misses the noise stretch (see
+`signoff/pending`).
 The datasheet,
 [doc/datasheet.md](doc/datasheet.md), is the user guide.
 
@@ -46,64 +46,70 @@ The datasheet,
 
 ## Results
 
-Every transistor figure below is from the CI run (`.ci/run`, which calls
-`make check`) on commit 25716b0, whose cells are the ones in this tree. The
-model rows come from `signoff sim signoff/pomelo.toml model` at each corner
-on commit 0c448ed, the same cells with the model bench's unit count mended.
-The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high MIM) and ff
+Every transistor and model figure below is from the CI run (`.ci/run`, which
+calls `make check`) on commit a5a3b4b, whose cells are the ones in this
+tree. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high MIM) and ff
 (1.89 V, 85 C, low MIM). Section 3 is simulated from the netlist that Magic
-extracts from its layout, and the bias block and sections 1 and 2 from their
-schematics. Each bench first runs the production search at its process,
-27 C and 1.8 V, then holds the code. Rows that are not met are listed in
-`signoff/pending`.
+extracts from its layout, and the bias block and sections 1 and 2 from
+their schematics. Each bench first runs the production search at its
+process, 27 C and 1.8 V, then holds the code. Rows that are not met are
+listed in `signoff/pending`.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| trim code | 17 | 28 | 8 | 3 to 28 |
-| -3 dB bandwidth, held code, over 1.71 to 1.89 V and -40 to 85 C | 260.7 to 267.4 MHz | 259.5 to 266.7 MHz | 258.0 to 263.5 MHz | 242.88 to 285.12 MHz |
-| bandwidth at the trim condition | 265.1 MHz | | | 256.08 to 271.92 MHz |
-| 528 MHz tone rejection | 57.0 dB | 57.8 dB | 57.1 dB | 30 dB |
-| attenuation at 528 MHz | 56.6 dB | 57.1 dB | 56.7 dB | 30 dB |
-| ripple, 1 to 200 MHz | 0.84 dB | 0.85 dB | 1.22 dB | 1.5 dB |
-| ripple over 30 mismatch samples | 0.49 to 1.54 dB, 1 above 1.5 dB | | | 1.5 dB |
-| passband gain at 10 MHz | -5.30 dB | -6.03 dB | -6.03 dB | |
-| HD3, 400 mVpp at 80 MHz | -34.3 dBc | -37.0 dBc | -36.6 dBc | -40 dBc |
-| wake | 98.0 ns | 108.0 ns | 108.0 ns | 150 ns |
-| supply current | 5.46 mA | | | 6 mA |
-| power-down current | | | 0.041 uA | 1 uA |
-| section 3 inner phase margin | 7.7 degrees | 7.9 degrees | 8.1 degrees | 4 degrees |
-| folded ring margin, smaller | 6.26 dB | 6.32 dB | 6.23 dB | 3 dB |
-| section 3 Q in the filter | 6.62 | 6.48 | 6.37 | 5.86 to 7.16 |
+| trim code | 17 | 28 | 9 | 3 to 28 |
+| -3 dB bandwidth, held code, at 1.71 and 1.89 V and -40 and 85 C | 260.8 to 264.0 MHz | 260.7 to 264.6 MHz | 262.5 to 265.3 MHz | 242.88 to 285.12 MHz |
+| bandwidth at the trim condition | 262.8 MHz | | | 256.08 to 271.92 MHz |
+| 528 MHz tone rejection | 56.9 dB | 56.8 dB | 56.0 dB | 30 dB |
+| attenuation at 528 MHz | 56.4 dB | 56.1 dB | 55.7 dB | 30 dB |
+| ripple, 1 to 200 MHz | 0.67 dB | 1.24 dB | 1.31 dB | 1.5 dB |
+| ripple over 30 mismatch samples | 0.49 to 1.22 dB, every sample met | | | 1.5 dB |
+| section 3 Q over the same 30 samples | 6.61 to 6.72 | | | 5.86 to 7.16 |
+| passband gain at 10 MHz | -5.30 dB | -6.15 dB | -6.07 dB | -6.5 dB (own row) |
+| peak of the response to 264 MHz, against 10 MHz | 0.44 dB | 2.53 dB | 0.62 dB | |
+| HD3, 400 mVpp at 80 MHz | -34.4 dBc | -38.4 dBc | -37.9 dBc | -40 dBc |
+| wake | 96.0 ns | 108.0 ns | 89.8 ns | 150 ns |
+| supply current | 5.40 mA | | | 6 mA |
+| power-down current | | | 0.039 uA | 1 uA |
+| section 3 inner phase margin | 8.2 degrees | 8.5 degrees | 8.6 degrees | 4 degrees |
+| folded ring margin, smaller | 5.93 dB | 5.90 dB | 6.04 dB | 3 dB |
+| section 3 Q in the filter | 6.69 | 6.54 | 6.35 | 5.86 to 7.16 |
 | bias core loop phase margin | 51.9 degrees | 54.6 degrees | 52.4 degrees | 45 degrees |
-| input noise, 1 to 264 MHz (estimate from .noise, stretch) | 1046 uV rms | | | 700 uV rms |
-| model against transistors, bandwidth at the model's code (model) | 0.22 % at code 17 | 0.002 % at code 28 | 0.79 % at code 9 | 3 % |
-| HD3, 500 mVpp at 250 MHz (model, stretch) | -114.0 dBc | -110.5 dBc | -109.4 dBc | -50 dBc |
+| input noise, 1 to 264 MHz (estimate from .noise, stretch) | 1063 uV rms | | | 700 uV rms |
+| model against transistors, bandwidth at the model's code (model) | 0.18 % at code 17 | 0.27 % at code 28 | 0.22 % at code 9 | 3 % |
+| HD3, 500 mVpp at 250 MHz (model, stretch) | -114.7 dBc | -110.1 dBc | -110.9 dBc | -50 dBc |
 
 The search at ss lands on code 28, the top of the range the trim_code row
 allows, so the slow corner has no code to spare. The model's 250 MHz figure
-is not a transistor figure (the transistors read -40.9 dBc at tt on the
-third cut), as the datasheet explains.
+is not a transistor figure (the transistors read -40.9 dBc at tt on an
+earlier cut), as the datasheet explains.
 
-HD3 misses at every corner. Section 2's own third harmonic sets it, from an
-M2 whose density the level chain fixes, and section 1's sink leaves
-saturation at the signal trough. The hd3 bench prints each section's share
-at the output and each signal-path device's Vds - Vdsat at the trough, so
-no corner can pass by a cancellation. The ripple over the mismatch run
-misses in one sample of 30 by 0.04 dB. Each p bias line is now folded from
-its own n line, which took the spread from 0.51 to 2.26 dB (4 samples over)
-to 0.49 to 1.54 dB. The design notes (`doc/design_notes.rst`) keep each
-block's figures, every attempt and every design failure, and the design
-review (`doc/design_review.rst`) keeps every finding with what covers it.
+HD3 misses at every corner. Section 2's own third harmonic sets it (its
+share at the output reads -36.3, -38.6 and -40.4 dBc at tt, ss and ff),
+from an M2 whose density the level chain fixes, and at ss section 1's sink
+leaves saturation at the signal trough. The hd3 bench prints each section's
+share at the output and each signal-path device's Vds - Vdsat at the trough,
+so no corner can pass by a cancellation. The ripple over the mismatch run
+is met in every sample: each p line is folded from its own n line, its fold
+cascodes sit on a pcas level 0.235 V above vss, and section 3's input is
+neutralised. The passband gain misses the plan's -3 dB, mostly in section 1
+(-4.10 dB of the -5.30 dB at tt), and is held by a row of the project's own.
+At ss the response rises 2.53 dB above its 10 MHz level near the band edge,
+outside the ripple row, because section 3 sits 3.3 % below its planned f0
+there. The design notes (`doc/design_notes.rst`) keep each block's figures,
+every attempt and every design failure, and the design review
+(`doc/design_review.rst`) keeps every finding with what covers it.
 
 Section 3 alone (`signoff run signoff/pomelo_sect3.toml` in the CI run on
-commit 25716b0) passes DRC in the kit's KLayout deck and in Magic, LVS with
+commit a5a3b4b) passes DRC in the kit's KLayout deck and in Magic, LVS with
 netgen and extraction, and holds its rows trimmed on its own f0:
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| Q | 6.62 | 6.26 | 6.12 | 5.86 to 7.16 |
+| code of its own search | 17 | 29 | 9 | |
+| Q | 6.69 | 6.32 | 6.19 | 5.86 to 7.16 |
 | inner phase margin | 7.9 degrees | 8.4 degrees | 8.6 degrees | 4 degrees |
-| area | 30,574 um2 | | | |
+| area | 32,534 um2 | | | |
 
 ![Section 3 layout](doc/pomelo_sect3_layout.png)
 
@@ -130,7 +136,7 @@ Verilator, python3 with NumPy and Matplotlib, the sky130A kit under
 | `make filter` | runs the trimmed filter at typical and prints its code and figures | 2 minutes |
 | `make cases` | runs the measurement test cases and the parameter writer's tests | 2 minutes |
 | `make model` | runs the model's benches and tests in Icarus and builds them in Verilator | 4 minutes |
-| `make check` | all of the above, both sign-off configurations and a check of the plot generator; CI runs this | 20 minutes (CI run on ddf6c20) |
+| `make check` | all of the above, both sign-off configurations and a check of the plot generator; CI runs this | 25 minutes (CI run on a5a3b4b) |
 | `make crossings` | runs the trim, loop and wake benches at the crossings of process, supply, temperature and MIM, outside CI | 15 minutes |
 | `make sweeps` | runs the bandwidth at every code at each corner and the model's HD3 against frequency, outside CI | 15 minutes |
 | `make plots` | draws the datasheet plots into `doc/plots` from the last sign-off run and the sweeps | seconds |
