@@ -1970,6 +1970,24 @@ power, and section 2 as a whole 57 %. The bias block's share is nil, since
 its lines reach both halves alike and their noise stays common mode. The
 sinks' and followers' gm/I were not read in this run.
 
+HD3 at 250 MHz
+^^^^^^^^^^^^^^
+
+``signoff sim benches/design/pomelo_design.toml hd3_250 -j 3`` on c1aa5ae
+(the cells of a5a3b4b), section 3 extracted, 500 mVpp at 250 MHz:
+
+====== ===== ============== ============= ================
+corner code  fundamental    HD3           section 3 share
+====== ===== ============== ============= ================
+tt     17    95.0 mV        -41.4 dBc     -41.4 dBc
+ss     28    76.2 mV        -42.0 dBc     -42.0 dBc
+ff     9     96.9 mV        -43.9 dBc     -43.9 dBc
+====== ===== ============== ============= ================
+
+Sections 1 and 2 give -96.7 dBc or less at the output. Against a7a8908 the
+figure moved by -0.5, -0.4 and +0.8 dB, so the neutralisers and the pcas
+level leave section 3's own distortion near f3 as it was.
+
 Design failures of this cut
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 

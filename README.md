@@ -81,8 +81,8 @@ listed in `signoff/pending`.
 
 The search at ss lands on code 28, the top of the range the trim_code row
 allows, so the slow corner has no code to spare. The model's 250 MHz figure
-is not a transistor figure (the transistors read -40.9 dBc at tt on an
-earlier cut), as the datasheet explains.
+is not a transistor figure (the transistors read -41.4 dBc at tt, design
+bench hd3_250 on c1aa5ae), as the datasheet explains.
 
 HD3 misses at every corner. Section 2's own third harmonic sets it (its
 share at the output reads -36.3, -38.6 and -40.4 dBc at tt, ss and ff),

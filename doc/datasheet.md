@@ -166,8 +166,8 @@ repeated on the present cells. Its HD3 at 250 MHz is not a
 transistor figure: the cubic is fitted at 80 MHz and referred to each
 section's input, so the model cannot show the distortion born inside
 section 3 at its resonance. There the model reads -114.7 dBc at tt while the
-transistors read -40.9 dBc at tt on the cells of a7a8908
-(`benches/design/hd3_250.sp`).
+transistors read -41.4 dBc at tt on the cells of a5a3b4b
+(`benches/design/hd3_250.sp` on c1aa5ae).
 
 ## Curves
 
@@ -203,7 +203,7 @@ fail.
 | passband gain | -5.30 dB at 10 MHz at tt | Section 1's M2 loses gain (-4.10 dB of it). A longer M2 lifts section 2's output past section 3's input window. |
 | edge of the passband | a 2.53 dB peak at ss | Section 3 sits 3.3 % below its planned f0 at ss while sections 1 and 2 track, and section 2's f0 moves against the others' over process. |
 | input noise (stretch) | 1063 uV rms at tt | The sinks keep their current while gm1 is set by the capacitors, so their input-referred noise is high. |
-| model HD3 at 250 MHz (stretch) | passes on the model only | The model's cubic, fitted at 80 MHz and referred to each section's input, cannot show the distortion born inside section 3 at its resonance, where the transistors read -40.9 dBc at tt (hd3_250 design bench on a7a8908). |
+| model HD3 at 250 MHz (stretch) | passes on the model only | The model's cubic, fitted at 80 MHz and referred to each section's input, cannot show the distortion born inside section 3 at its resonance, where the transistors read -41.4 dBc at tt (hd3_250 design bench on c1aa5ae). |
 | relative tracking of the sections | f2/f1 0.816 to 1.117 over codes 3 to 28 and -40 to 85 C (tracking bench at tt on 64b95ac) | Section 2's devices sit near weak inversion, so its f0 grows faster with the code than sections 1 and 3, more than the 1 % the ripple budget allows. |
 | supply rejection of the bias lines | section 1's line current moves up to 1.61 % from 1.71 to 1.89 V (line supply bench at tt on 64b95ac) | The nbias lines drift on their own, and section 1's sink sits at its Vdsat at ss. |
 
