@@ -133,6 +133,13 @@ let section_response = (v(outp) - v(outn))/(v(inp) - v(inn))
 set q_value = $&section_q
 echo "f3_mhz = $&section_f0_mhz"
 echo "zero3_mhz = $&section_zero_mhz"
+
+* conversion of the differential signal into output common mode
+ac lin 1 256meg 256meg
+let conversion_difference = abs(v(outp) - v(outn))
+let conversion_common = abs(v(outp) + v(outn))/2
+let conversion_db = db(conversion_difference) - db(conversion_common + 1e-15)
+echo "conversion_db = $&conversion_db"
 alter vsignal acmag = 0
 
 * inner loop of half p
