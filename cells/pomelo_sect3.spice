@@ -1,9 +1,26 @@
 * Section 3 super source follower
 
+* row-end dummy fingers, one per subcircuit
+.subckt pomelo_sect3_end_follower tie
+x0 tie tie tie tie sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one M1 finger, off with every pin on o
+.ends pomelo_sect3_end_follower
+
+.subckt pomelo_sect3_end_feedback tie
+x0 tie tie tie tie sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=4.8 as=4.8 pd=13.6 ps=13.6 $ one M2 finger on vss
+.ends pomelo_sect3_end_feedback
+
+.subckt pomelo_sect3_end_switch tie vdd
+x0 tie tie tie vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one switch finger, off with gate on its source
+.ends pomelo_sect3_end_switch
+
+.subckt pomelo_sect3_end_source tie vdd
+x0 tie tie tie vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one source or cascode finger, off with gate on its source
+.ends pomelo_sect3_end_source
+
 .subckt pomelo_sect3_half vdd vss in o d gate nbias ncas pbias pcas pd pd_n
 
 * input follower
-xfollower d in o o sky130_fd_pr__nfet_01v8 w=40 l=0.35 nf=10 ad=11.60 as=11.60 pd=80.58 ps=80.58 $ short, so its transit lag stays small against 1/Q; wide, so o sits high enough for M2 at ff and gm1 outweighs M2's gds
+xfollower d in o o sky130_fd_pr__nfet_01v8 w=40 l=0.35 nf=8 ad=11.60 as=11.60 pd=44.64 ps=44.64 $ short, so its transit lag stays small against 1/Q; wide, so o sits high enough for M2 at ff and gm1 outweighs M2's gds
 
 * drain current source, 2 units
 xswitchd railsource pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ header of the 2 drain units, drop under 10 mV
@@ -13,7 +30,7 @@ xcascoded d pcas middled vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.60 as
 * feedback device
 * M2 is an nfet to vss, so d sits one Vgs above vss and M1 gains headroom
 * as the input common mode falls at the fast corner and rises at the slow one.
-xfeedback o gate vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ shortest channel: its lower Vdsat keeps Q at ff, where o sits lowest, and its gate stays near a sixth of C1
+xfeedback o gate vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=4 ad=9.60 as=9.60 pd=27.20 ps=27.20 $ shortest channel: its lower Vdsat keeps Q at ff, where o sits lowest, and its gate stays near a sixth of C1; 0.8 um drain strips carry 0.54 mA each
 
 * output current source, 40 units
 xswitcho railoutput pd vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=116.00 as=116.00 pd=800.58 ps=800.58 $ header of the 40 output units, drop under 10 mV
@@ -24,6 +41,35 @@ xcascodeo o pcas middleo vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=174.00
 xclampd d pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on d, pulls d to vdd in power-down
 xclampm middled pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pbias coupling left middled 0.15 V above vdd without it
 xclampo o pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on o, pulls o to vss in power-down
+
+* row-end dummies
+* Each matched block ends in one dummy finger on each side, with gate, source
+* and drain on the block's end strip, so the outer fingers see the same
+* neighbours as the inner ones.
+xend_follower1 o pomelo_sect3_end_follower
+xend_follower2 o pomelo_sect3_end_follower
+xend_follower3 o pomelo_sect3_end_follower
+xend_follower4 o pomelo_sect3_end_follower
+xend_feedback1 vss pomelo_sect3_end_feedback
+xend_feedback2 vss pomelo_sect3_end_feedback
+xend_feedback3 vss pomelo_sect3_end_feedback
+xend_feedback4 vss pomelo_sect3_end_feedback
+xend_switcho1 vdd vdd pomelo_sect3_end_switch
+xend_switcho2 vdd vdd pomelo_sect3_end_switch
+xend_switcho3 vdd vdd pomelo_sect3_end_switch
+xend_switcho4 vdd vdd pomelo_sect3_end_switch
+xend_sourceo1 railoutput vdd pomelo_sect3_end_source
+xend_sourceo2 railoutput vdd pomelo_sect3_end_source
+xend_sourceo3 railoutput vdd pomelo_sect3_end_source
+xend_sourceo4 railoutput vdd pomelo_sect3_end_source
+xend_cascodeo1 middleo vdd pomelo_sect3_end_source
+xend_cascodeo2 middleo vdd pomelo_sect3_end_source
+xend_cascodeo3 middleo vdd pomelo_sect3_end_source
+xend_cascodeo4 middleo vdd pomelo_sect3_end_source
+xend_switchd1 vdd vdd pomelo_sect3_end_switch
+xend_switchd2 vdd vdd pomelo_sect3_end_switch
+xend_cascoded1 middled vdd pomelo_sect3_end_source
+xend_cascoded2 middled vdd pomelo_sect3_end_source
 
 * filter capacitors
 * C1 and C2 are arrays of one matched MIM unit of 5.4 um, so that their ratio,
