@@ -209,9 +209,11 @@ def draw_block(b, x0, yd):
             rect("poly", dummy_x, yd - 0.13, dummy_x + length, yd + fw + LIFT + 0.22)
             centre = dummy_x + length / 2
             head = max(length, 0.27) / 2
-            rect("poly", centre - head, yd + fw + LIFT - 0.05, centre + head, yd + fw + LIFT + 0.22)
+            rect("poly", centre - head, yd + fw + LIFT - 0.08, centre + head, yd + fw + LIFT + 0.25)
             rect("licon", centre - CONTACT / 2, yd + fw + LIFT, centre + CONTACT / 2, yd + fw + LIFT + CONTACT)
-            rect("npc", centre - CONTACT / 2 - 0.1, yd + fw + LIFT - 0.1, centre + CONTACT / 2 + 0.1, yd + fw + LIFT + 0.27)
+            strap_npc = licon_x[0] - 0.1 if centre < strap_left else licon_x[-1] + CONTACT + 0.1
+            rect("npc", min(centre - CONTACT / 2 - 0.1, strap_npc), yd + fw + LIFT - 0.1,
+                 max(centre + CONTACT / 2 + 0.1, strap_npc), yd + fw + LIFT + 0.27)
             rect("li", min(outer_x - 0.085, centre - CONTACT / 2), yd + fw + LIFT - 0.08,
                  max(outer_x + 0.085, centre + CONTACT / 2), yd + fw + LIFT + 0.25)
             rect("li", outer_x - 0.085, yd + 0.04, outer_x + 0.085, yd + fw + LIFT)
@@ -540,7 +542,7 @@ def draw_half(cell, bridge_levels):
     for net, y, x_near, w in lines_met4:
         tx = trunk_x[net]
         tw = width_of(net[1], "trunk")
-        rect("met4", tx - tw / 2, y - w / 2, x_near, y + w / 2)
+        rect("met4", min(tx - tw / 2, x_near), y - w / 2, max(tx + tw / 2, x_near), y + w / 2)
         via_array("via3", tx - tw / 2, y - w / 2, tx + tw / 2, y + w / 2)
         low[net] = min(low.get(net, y), y)
         high[net] = max(high.get(net, y), y)
