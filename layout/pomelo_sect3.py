@@ -588,16 +588,33 @@ def main():
     top.insert(db.CellInstArray(half.cell_index(), db.Trans(db.Trans.M90, 0, 0)))
 
     # Cross each matched net to its block on the far side on metal 4. The
-    # halves' bridges lie one above the other, since a net cannot cross the
-    # axis in a mirror image of itself.
+    # halves' bridges are a twisted pair that swaps levels at the axis, so
+    # each bridge is the mirror image of the other but for the few um where
+    # half n dips to metal 3 under half p.
     print("layout: bridging %d nets across the axis" % len(BRIDGED))
     for net in BRIDGED:
         w = width_of(net, "trunk")
+        low_y, high_y = bridge_levels[net]
         own_x, other_x = trunk_x[("own", net)], trunk_x[("other", net)]
-        for y, (x_from, x_to) in zip(bridge_levels[net], ((own_x, -other_x), (-own_x, other_x))):
-            rect("met4", min(x_from, x_to) - w / 2, y - w / 2, max(x_from, x_to) + w / 2, y + w / 2)
-            for tx in (x_from, x_to):
-                via_array("via3", tx - w / 2, y - w / 2, tx + w / 2, y + w / 2)
+        turn = w / 2 + 0.6
+        dip = turn + w + 0.6
+
+        # half p: low on the left, high on the right
+        rect("met4", own_x - w / 2, low_y - w / 2, -turn + w / 2, low_y + w / 2)
+        rect("met4", -turn - w / 2, low_y - w / 2, -turn + w / 2, high_y + w / 2)
+        rect("met4", -turn - w / 2, high_y - w / 2, -other_x + w / 2, high_y + w / 2)
+
+        # half n: high on the left, low on the right, under half p at the axis
+        rect("met4", other_x - w / 2, high_y - w / 2, -dip + w / 2, high_y + w / 2)
+        rect("met3", -dip - w / 2, high_y - w / 2, turn + w / 2, high_y + w / 2)
+        rect("met3", turn - w / 2, low_y - w / 2, turn + w / 2, high_y + w / 2)
+        rect("met4", turn - w / 2, low_y - w / 2, -own_x + w / 2, low_y + w / 2)
+        for x, y in ((-dip, high_y), (turn, low_y)):
+            via_array("via3", x - w / 2, y - w / 2, x + w / 2, y + w / 2)
+
+        # ends on the trunks
+        for x, y in ((own_x, low_y), (-other_x, high_y), (other_x, high_y), (-own_x, low_y)):
+            via_array("via3", x - w / 2, y - w / 2, x + w / 2, y + w / 2)
 
     # port labels at the upper ends of the trunks
     ports = {("own", "in"): ("inp", "inn"), ("own", "o"): ("outp", "outn"), ("own", "d"): ("dp", "dn"),
