@@ -64,6 +64,11 @@ TRUNKS = [("own", "d"), ("own", "gate"), ("own", "in"), ("other", "d"), ("other"
           ("shared", "pd"), ("shared", "pd_n")]
 BRIDGED = ("d", "gate", "in", "o", "middleo", "railoutput")
 
+# The bridges cross between the tubs, where nothing lies under them at the
+# axis, since half n dips to metal 3 there and would see any wire below.
+BRIDGE_SPACING = 1.5
+BRIDGE_MARGIN = 2.0
+
 LAYERS = {
     "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44),
     "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44),
@@ -368,6 +373,17 @@ def draw_tub(side, x_right, y0, lines):
     return outer
 
 
+def bridge_band():
+    # Stack each net's pair of bridge levels; return the levels and the band's height.
+    levels = {}
+    y = 0.0
+    for net in BRIDGED:
+        w = width_of(net, "trunk")
+        levels[net] = (y + w / 2, y + w + SPACING + w / 2)
+        y += 2 * w + SPACING + BRIDGE_SPACING
+    return levels, y - BRIDGE_SPACING
+
+
 def draw_transistors(lines):
     # Stack the p region, the n region and the two tubs from the bottom, all
     # against the axis. Each matched device has one block per half in each of
@@ -395,7 +411,7 @@ def draw_transistors(lines):
     n_box = draw_region(n_rows, right, p_box[3] + 2.5, "p", ("shared", "vss"), lines)
     boxes.append(n_box)
     lower = draw_tub("other", -TUB_AXIS, n_box[3] + 3.0, lines)
-    upper = draw_tub("own", -TUB_AXIS, lower[3] + 7.0, lines)
+    upper = draw_tub("own", -TUB_AXIS, lower[3] + max(7.0, bridge_band()[1] + 2 * BRIDGE_MARGIN), lines)
     boxes += [lower, upper]
     return boxes
 
@@ -564,20 +580,16 @@ def main():
     output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/pomelo_sect3.gds"
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
 
-    # Place the bridges over the n region, where every bridged trunk passes or ends close by.
+    # Place the bridges between the tubs.
     print("layout: drawing the left half")
     probe = layout.create_cell("probe")
     target[0] = probe
     boxes = draw_transistors([])
     target[0] = top
     layout.delete_cell(probe.cell_index())
-    n_box = boxes[1]
-    bridge_levels = {}
-    y = n_box[1] + 1.0
-    for net in BRIDGED:
-        w = width_of(net, "trunk")
-        bridge_levels[net] = (y + w / 2, y + w + SPACING + w / 2)
-        y += 2 * (w + SPACING)
+    levels, height = bridge_band()
+    start = boxes[2][3] + (boxes[3][1] - boxes[2][3] - height) / 2
+    bridge_levels = {net: (start + low, start + high) for net, (low, high) in levels.items()}
 
     half = layout.create_cell("pomelo_sect3_half")
     trunk_x, high, plate, boxes, outer = draw_half(half, bridge_levels)
