@@ -79,7 +79,6 @@ xc1_1 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C1 5 units, 0.31 pF, scaled
 xc1_2 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc1_3 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc1_4 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc1_5 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_1 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C2 92 units, 5.7 pF, Q between 6.2 and 6.6 over the corners
 xc2_2 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_3 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
@@ -168,10 +167,6 @@ xc2_85 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_86 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_87 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_88 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc2_89 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc2_90 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc2_91 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc2_92 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 
 .ends pomelo_sect3_half
 
