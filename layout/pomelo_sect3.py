@@ -564,12 +564,14 @@ def draw_half(cell, bridge_levels):
         high[net] = max(high.get(net, y), y)
     for net, levels in bridge_levels.items():
         for key in (("own", net), ("other", net)):
-            low[key] = min(low[key], min(levels))
-            high[key] = max(high[key], max(levels))
+            low[key] = min(low.get(key, min(levels)), min(levels))
+            high[key] = max(high.get(key, max(levels)), max(levels))
 
     # trunks, each only as long as its lines; vss runs on into the array's plate
     high[("shared", "vss")] = plate[1] + 0.5
     for key in TRUNKS:
+        if key not in low:
+            continue
         tw = width_of(key[1], "trunk")
         rect("met3", trunk_x[key] - tw / 2, low[key] - 0.6, trunk_x[key] + tw / 2, high[key] + 0.6)
     target[0] = top
