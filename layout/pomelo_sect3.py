@@ -633,8 +633,10 @@ def main():
     # port labels at the upper ends of the trunks
     ports = {("own", "in"): ("inp", "inn"), ("own", "o"): ("outp", "outn"), ("own", "d"): ("dp", "dn"),
              ("own", "gate"): ("gatep", "gaten")}
+    # Pin the supplies on both sides, so that each half draws its current
+    # from its own trunk and no bus carries the other half's.
     for net in SHARED:
-        ports[("shared", net)] = (net, None)
+        ports[("shared", net)] = (net, net if net in ("vdd", "vss") else None)
     for key, names in ports.items():
         tw = width_of(key[1], "trunk")
         y2 = high[key] + 0.6
