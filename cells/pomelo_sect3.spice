@@ -74,12 +74,13 @@ xend_cascoded2 middled vdd pomelo_sect3_end_source
 * filter capacitors
 * C1 and C2 are arrays of one matched MIM unit of 5.4 um, so that their ratio,
 * which sets Q, holds over the capacitor corners. The units are sized against
-* the wiring of the drawn cell, about 45 fF on d and 350 fF on o.
-xc1_1 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C1 5 units, 0.31 pF, scaled with gm2 so that f3 keeps its code against f1 and f2
+* the wiring of the drawn cell, about 95 fF on d with its M2 gate and 400 fF
+* on o.
+xc1_1 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C1 4 units, 0.23 pF, so that with the wire on d and the M2 gate f3 trims to code 15 at tt and 25 at ss
 xc1_2 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc1_3 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc1_4 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc2_1 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C2 92 units, 5.7 pF, Q between 6.2 and 6.6 over the corners
+xc2_1 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C2 88 units, 5.1 pF, Q 6.54 at tt and 6.07 to 6.15 at ff and ss on the extracted cell
 xc2_2 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_3 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_4 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4

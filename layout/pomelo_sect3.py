@@ -52,6 +52,7 @@ POWER = ("o", "middleo", "railoutput", "vdd", "vss")
 QUIET = ("d", "gate", "in")
 POWER_BUS = 1.0
 POWER_TRUNK = 1.2
+SUPPLY_TRUNK = 2.4
 SIGNAL_BUS = 0.5
 SIGNAL_TRUNK = 0.6
 QUIET_WIDTH = 0.4
@@ -148,6 +149,8 @@ def via3(cx, cy):
 
 def width_of(net, kind):
     # Width of a net's bus or trunk from the current it carries.
+    if net in ("vdd", "vss") and kind == "trunk":
+        return SUPPLY_TRUNK
     if net in POWER:
         return POWER_BUS if kind == "bus" else POWER_TRUNK
     if net in QUIET:
