@@ -80,7 +80,6 @@ LAYERS = {
 }
 
 # rules used below, in um
-SD = 0.29
 CONTACT = 0.17
 RING_WIDTH = 0.41
 GAP = 1.0
@@ -156,10 +155,6 @@ def width_of(net, kind):
     if net in QUIET:
         return QUIET_WIDTH
     return SIGNAL_BUS if kind == "bus" else SIGNAL_TRUNK
-
-
-def role(net):
-    return "shared" if net in SHARED else None
 
 
 # transistor rows
@@ -538,7 +533,6 @@ def draw_half(cell, bridge_levels):
         w = width_of(key[1], "trunk")
         trunk_x[key] = x - w / 2
         x -= w + SPACING
-    outer = x
 
     # neutraliser beside the tubs
     lines_met4 = []
@@ -578,7 +572,7 @@ def draw_half(cell, bridge_levels):
         tw = width_of(key[1], "trunk")
         rect("met3", trunk_x[key] - tw / 2, low[key] - 0.6, trunk_x[key] + tw / 2, high[key] + 0.6)
     target[0] = top
-    return trunk_x, high, plate, boxes, outer
+    return trunk_x, high, plate, boxes
 
 
 def main():
@@ -597,7 +591,7 @@ def main():
     bridge_levels = {net: (start + low, start + high) for net, (low, high) in levels.items()}
 
     half = layout.create_cell("pomelo_sect3_half")
-    trunk_x, high, plate, boxes, outer = draw_half(half, bridge_levels)
+    trunk_x, high, plate, boxes = draw_half(half, bridge_levels)
 
     # one half and its mirror image about the axis
     print("layout: mirroring it about the axis")
@@ -652,11 +646,10 @@ def main():
 
     # The bias lines of the other sections pass through as unused ports.
     for number, name in enumerate(("nbias", "ncas")):
-        x = -0.3 + number * 0.0
         y = -3.0 - 2.0 * number
-        rect("met3", x, y - 1.0, x + 0.6, y)
-        rect("met3_pin", x, y - 1.0, x + 0.6, y)
-        top.shapes(index["met3_label"]).insert(db.Text(name, db.Trans(db.Point(snap(x + 0.3), snap(y - 0.5)))))
+        rect("met3", -0.3, y - 1.0, 0.3, y)
+        rect("met3_pin", -0.3, y - 1.0, 0.3, y)
+        top.shapes(index["met3_label"]).insert(db.Text(name, db.Trans(db.Point(0, snap(y - 0.5)))))
 
     layout.write(output)
     box = top.dbbox()
