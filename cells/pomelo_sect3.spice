@@ -76,11 +76,11 @@ xend_cascoded2 middled vdd pomelo_sect3_end_source
 * which sets Q, holds over the capacitor corners. The units are sized against
 * the wiring of the drawn cell, about 95 fF on d with its M2 gate and 400 fF
 * on o.
-xc1_1 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C1 4 units, 0.23 pF, so that with the wire on d and the M2 gate f3 trims to code 15 at tt and 25 at ss
+xc1_1 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C1 4 units, 0.23 pF, the most that with the wire on d and the M2 gate keeps Q at ss above 6.2
 xc1_2 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc1_3 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc1_4 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc2_1 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C2 88 units, 5.1 pF, Q 6.54 at tt and 6.07 to 6.15 at ff and ss on the extracted cell
+xc2_1 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C2 94 units, 5.5 pF, so that f3 keeps its code against f1 and f2 (17 at tt, 28 at ss) with Q 6.1 to 6.6 over the corners
 xc2_2 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_3 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_4 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
@@ -168,6 +168,12 @@ xc2_85 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_86 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_87 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_88 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_89 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_90 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_91 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_92 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_93 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2_94 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 
 .ends pomelo_sect3_half
 

@@ -38,7 +38,7 @@ CONNECTIONS = {
 SHARED = ("vdd", "vss", "pd", "pd_n", "pbias", "pcas")
 
 # capacitor units of one half, and the unit's side and pitch
-CAPACITORS = {"xc1": 4, "xc2": 88}
+CAPACITORS = {"xc1": 4, "xc2": 94}
 CAP_UNIT = 5.4
 CAP_PITCH = 6.4
 CAP_COLUMNS = 8
