@@ -76,7 +76,7 @@ xend_cascoded2 middled vdd pomelo_sect3_end_source
 * which sets Q, holds over the capacitor corners. The units are sized against
 * the wiring of the drawn cell, about 95 fF on d with its M2 gate and 400 fF
 * on o.
-xc1_1 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C1 4 units, 0.23 pF, the most that with the wire on d and the M2 gate keeps Q at ss above 6.2
+xc1_1 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C1 4 units, 0.23 pF, the most that with the wire on d and the M2 gate keeps Q near 6.1 at ff; a fifth unit takes it under 5.86
 xc1_2 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc1_3 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc1_4 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
