@@ -19,8 +19,8 @@ esense_pbias sense_pbias 0 xdut.pbias 0 1
 esense_pcas sense_pcas 0 xdut.pcas 0 1
 
 * M1, body on o
-xobserve_m1p sense_dp sense_inp sense_op sense_op sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xobserve_m1n sense_dn sense_inn sense_on sense_on sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xobserve_m1p sense_dp sense_inp sense_op sense_op sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xobserve_m1n sense_dn sense_inn sense_on sense_on sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * M2 from o to vss
 xobserve_m2p sense_op sense_dp 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
