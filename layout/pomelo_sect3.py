@@ -89,8 +89,8 @@ SPACING = 0.6
 # asks 0.235 um from a poly contact to p diffusion.
 LIFT = 0.27
 
-# Both halves' rows stop this far from the axis, and the tubs farther, so
-# that the mirrored deep n-wells keep their 6.3 um.
+# The array's halves keep one unit gap at the axis, and the tubs stay far
+# enough from it that the mirrored deep n-wells keep their 6.3 um.
 AXIS_GAP = 1.0
 TUB_AXIS = 2.7
 
@@ -520,7 +520,7 @@ def draw_neutraliser(x_right, y_bottom, lines_met4):
 
 
 def draw_half(cell, bridge_levels):
-    # Draw the left half; return its trunks, array plate and height.
+    # Draw the left half; return its trunks, their upper ends, the array plate and the region boxes.
     target[0] = cell
     lines = []
     boxes = draw_transistors(lines)
