@@ -2007,3 +2007,189 @@ ripple 1.57 dB at ff             pcas at 0.20 V ran section 3 1.4 %      pcas at
 peak 2.53 dB at ss               section 3 3.3 % low and section 2       open (passband_edge)
                                  2.4 % high at ss
 ================================ ======================================= =========================================
+
+Section 3 drawn as a mirrored cell
+----------------------------------
+
+The layout script (``layout/pomelo_sect3.py``) draws one half of section 3
+as a cell and places it twice, the second copy mirrored about the cell's
+vertical axis, so every wire and coupling of one half has its twin. The cell
+measures 124.5 by 293.9 um (36,594 um2), against 161 by 202 um (32,534 um2)
+before.
+
+Placement
+~~~~~~~~~
+
+================== ==========================================================
+group              placement
+================== ==========================================================
+M1                 four tubs of 20 um (four fingers of 5/0.35 um each) in a
+                   2 by 2 block, p n over n p, each an isolated p-well over
+                   deep n-well with its body on its own half's output
+M2, output sources two rows each, own half's block over the other half's,
+                   reversed in the mirror, with a dummy finger at both ends
+                   of every block
+drain sources      one row a half, with dummies at both row ends
+C1, C2             one MIM array of 5.4 um units, C1 in the first row next
+                   to the axis, C2 around it, a ring of dummy units round the
+                   array, both halves in the mirrored pattern
+neutralisers       one beside each half's input trunk, mirrored
+================== ==========================================================
+
+A single row of tubs in p n n p order maps p onto p under a mirror about
+the axis, so the mirrored cell reads p n p n in one row. The halves share a
+centroid and swap in the mirror only with the tubs in two rows, so M1 is a
+2 by 2 block, which reads p n n p row by row. The tubs stay 6.4 um apart,
+which the deep n-well spacing needs. Blocks on the far side of the axis
+reach their half on metal 4. The two halves' crossings run as a twisted
+pair that swaps levels at the axis, and they cross between the tubs, where
+nothing lies under them. Half n dips to metal 3 for a few um there, the
+only part of the cell that is not a mirror image.
+
+The schematic follows the drawing: M1 is eight fingers of 5/0.35 um
+(40 um as before), each half holds 24 row-end dummies in four small
+subcircuits (one instance per dummy, every pin on the block's end net), C1
+is 4 units and C2 94 units. The sign-off LVS drops shorted dummies on both
+sides, so it passes without counting them. The clamps (xclampd, xclampm and
+xclampo) have no dummies of their own. xclampo ends the n row after M2's
+dummy, and the other two sit inside the drain row, whose ends have dummies.
+
+Wires
+~~~~~
+
+Each wire is sized from its current at the trimmed code, taken from an
+operating point of the schematic at tt and ff (the extraction holds
+capacitance only, so the currents are the same). A half carries
+1.016 mA (tt) and 1.032 mA (ff) through M2 and 0.968 and 0.982 mA through
+the output stack, and 0.049 mA through the drain stack. Sheet resistance is
+the kit's (0.125 ohm per square on metal 1 and 2, 0.047 on metal 3 and 4).
+Each drop puts the whole current at the far end, and each trunk's cut
+figure puts the whole trunk current through one landing, so both are upper
+bounds. The limits are 1 mA/um on metal 1 and 2 and half of each cut's
+rating (mcon 0.18 mA, via1 0.145 mA, via2 and via3 0.24 mA).
+
+======================= ============ ============ ====== ===== ====== ================ ====== =======
+wire                    net          I tt/ff (mA) layer  w um  mA/um  cuts, mA a cut   l um   drop mV
+======================= ============ ============ ====== ===== ====== ================ ====== =======
+output switch strip     vdd          0.048/0.049  met1   0.26  0.19   3 via1, 0.016    13     0.31
+output source strip     railoutput   0.048/0.049  met1   0.26  0.19   3 via1, 0.016    13     0.31
+output cascode strip    middleo      0.032/0.033  met1   0.26  0.13   3 via1, 0.011    13     0.20
+M2 drain strip          o            0.508/0.516  met1   0.65  0.79   6 via1, 0.086    9      0.89
+M2 source strip         vss          0.254/0.258  met1   0.65  0.40   6 via1, 0.043    9      0.45
+switch row bus          vdd          0.484/0.491  met2   1.0   0.49   6 via2, 0.082    56.2   3.45
+source row bus          railoutput   0.484/0.491  met2   1.0   0.49   6 via2, 0.082    46.1   2.83
+cascode row bus         middleo      0.484/0.491  met2   1.0   0.49   6 via2, 0.082    40.9   2.51
+output row bus          o            0.508/0.516  met2   1.0   0.52   6 via2, 0.086    38.9   2.51
+M2 row bus              vss          0.508/0.516  met2   1.0   0.52   6 via2, 0.086    53.2   3.43
+supply trunk, one side  vdd          1.016/1.032  met3   2.4   0.43   12 via2, 0.086   179    3.62
+supply trunk, one side  vss          1.016/1.032  met3   2.4   0.43   12 via2, 0.086   92     1.87
+output trunk            o            0.557/0.565  met3   1.2   0.47   6 via2, 0.094    148    3.26
+source trunks           middleo,     0.484/0.491  met3   1.2   0.41   6 via2, 0.082    162    3.1
+                        railoutput
+crossing wires          o, middleo,  0.516        met4   1.2   0.43   9 via3, 0.057    95     1.8
+                        railoutput
+drain stack lines       railsource,  0.049        met2   0.4   0.12   1 via1, 0.049    40     0.62
+                        middled, d
+======================= ============ ============ ====== ===== ====== ================ ====== =======
+
+Every wire stays at 0.79 mA/um or less and every cut at or below half its
+rating. vdd and vss are pinned on both sides of the axis, so each half
+draws its supply from its own trunk. The supplies run as 2.4 um metal 3
+trunks. Metal 4 holds the array's top plates and the crossing wires, and
+metal 5 carries no strap. About 1 mA at 256 MHz flows in the C2 wiring on
+metal 4 of 1.2 um or more; it is not tabled, since the kit's limits are
+for a DC average.
+
+Section 3 alone
+~~~~~~~~~~~~~~~
+
+``signoff run signoff/pomelo_sect3.toml -j 3`` on 891bd23 ends SIGNOFF PASS:
+DRC in the kit's KLayout deck and in Magic, LVS with netgen, extraction,
+five rows and both layout faults.
+
+========================= ============== ============== ==============
+figure                    tt             ss             ff
+========================= ============== ============== ==============
+code of its own search    17             28             9
+f3                        258.25 MHz     252.56 MHz     260.20 MHz
+Q                         6.61           6.26           6.12
+inner phase margin        8.46 deg       8.90 deg       9.27 deg
+conversion at 256 MHz     58.4 dB        58.3 dB        58.8 dB
+========================= ============== ============== ==============
+
+The cell before the redraw read Q 6.69, 6.32 and 6.19 and a conversion of
+45.0, 46.5 and 45.6 dB (the same bench on a clone of 15f61b0 with the
+conversion printed). Over the 30 fixed-seed mismatch samples at tt, each
+trimmed on its own, Q reads 6.546 to 6.633, the inner margin 8.39 to
+8.50 degrees and the code 15 to 19. The conversion over the same samples
+reads 23.4 to 58.9 dB: the devices' random mismatch outweighs what the
+drawing leaves, so the conversion row holds the drawn cell at its nominal
+devices only. The cell before read 18.7 to 52.0 dB over its samples.
+
+The crossed-gate fault, rebased on the new script, puts the upper row's M2
+block of each half on the other half's gate, and LVS catches it (8 nfet
+groups in the layout against 6). The C1 detour fault runs half p's C1 line
+about 45 um out and back on metal 4 over its tub, which adds 2.35 fF to dp.
+DRC and LVS stay clean, and the conversion falls to 40.8, 40.7 and 41.2 dB
+at tt, ss and ff, so the conversion row catches it. Q moves by 0.03 only.
+
+Whole filter on the new extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/pomelo.toml -j 5`` on 891bd23 ends SIGNOFF OPEN with
+17 of 18 rows met and hd3 open, as before. Against the CI run on a5a3b4b:
+
+========================== =============== =============== ===============
+figure                     tt              ss              ff
+========================== =============== =============== ===============
+trim code                  17 (17)         27 (28)         9 (9)
+bandwidth, held code (MHz) 261.6 to 264.9  259.8 to 264.0  261.7 to 264.5
+ripple, 1 to 200 MHz       0.85 (0.67) dB  0.77 (1.24) dB  1.36 (1.31) dB
+peak to 264 MHz            0.44 (0.44) dB  1.66 (2.53) dB  0.71 (0.62) dB
+f3 / Q3 in the filter      258.0 / 6.62    249.2 / 6.50    261.4 / 6.26
+HD3, 80 MHz                -34.9 dBc       -37.9 dBc       -37.8 dBc
+passband gain              -5.30 dB        -6.07 dB        -6.07 dB
+section 3 inner margin     8.66 deg        8.85 deg        9.22 deg
+wake                       92.2 ns         106.0 ns        88.6 ns
+========================== =============== =============== ===============
+
+The figures in parentheses are the CI run on a5a3b4b. The ripple over the
+30 mismatch samples reads 0.487 to 1.404 dB (1.219 dB before) and Q3 6.510
+to 6.651, so the row keeps 0.1 dB. f3 sits 0.9 % higher at tt, which lifts
+the nominal ripple there, and at ss the slow corner gains a code (27) and
+its edge peak falls. The supply current reads 5.40 mA, the power-down
+current 0.040 uA and the noise 1061.0 uV at tt.
+
+With C2 at 88 units (C1 at 4) section 3 alone read Q 6.54, 6.15 and 6.07
+at codes 15, 25 and 8, centred on its own, but f3 moved about 5 % above f1
+and f2 in the filter and the ripple at tt read 1.70 dB, 2.10 dB over the
+mismatch run. C2 at 94 units brings f3 back to its former codes. A fifth C1
+unit would take Q at ff below 5.86.
+
+Design failures met in the redraw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=================================== ======================================== ==========================================
+failure                             cause                                    fix
+=================================== ======================================== ==========================================
+C2 array left off o (LVS, and a     the metal 4 line to the o trunk did not  the line spans the trunk and the strap
+KLayout via enclosure error)        cover the trunk, so its via3 had no
+                                    metal above
+licon.8a in Magic on the dummy      the poly overlapped the contact by       the poly head extends 0.08 um past the
+gates (128 places)                  0.05 um on the 0.15 and 0.18 um dummies  contact on both sides
+npc.2 in KLayout on the 0.15 um     the dummy contact's npc sat 0.18 um from the two shapes merged
+dummies                             the gate strap's npc
+conversion 40.3 dB with straight    crossing wires of different nets coupled twisted pairs swapping level at the axis
+crossing wires                      across the halves (inn to outp 11.4 fF,  (51.6 dB), then the crossings moved
+                                    inp to outn 5.5 fF)                      between the tubs (59.7 dB)
+Q 6.11 at code 21 after the redraw  more wire on d (about 95 fF with M2's    C1 4 units, C2 88, then 94 units
+                                    gate) and on o (about 410 fF)
+ripple 1.70 dB at tt with C2 at 88  f3 about 5 % above f1 and f2 in the      C2 at 94 units (0.85 dB)
+                                    filter
+crossed-gate patch crashed the      a gate trunk with no wires raised an     the script accepts a trunk with no wires
+build before LVS                    error in the script
+M2 drain strips at 0.54 mA on       the 0.29 um source-drain pitch of the    0.8 um source-drain spacing, 0.65 um
+0.26 um of metal 1, one via         kit's minimum                            strips, six via1 a strip
+1 mA of one half's supply across    vdd pinned on one side only              vdd and vss pinned on both sides
+the axis on 1 um buses
+=================================== ======================================== ==========================================

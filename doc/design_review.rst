@@ -227,22 +227,22 @@ Findings on the drawn filter and the model
      - Section 3's supply wires carry 2.12 mA on 0.5 um of metal 2 through one via2 (4.2 mA/um).
      - high
      - every wire sized from its current, via arrays, supply straps on upper metal
-     - open, redrawing of section 3
+     - fixed: every wire at 0.8 mA/um or less and every cut at half its rating or less, tabled in the design notes (vdd and vss run as 2.4 um metal 3 trunks on both sides, not on metal 5); DRC and LVS of section 3
    * - R37
      - Section 3's M1 halves sit 22.5 um apart with no common centroid or dummies, and C1 sits in the array's edge column.
      - high
      - common-centroid M1, dummies at every row end, C1 inside a dummy ring
-     - open, redrawing of section 3
+     - fixed: M1 in a 2 by 2 block of tubs (p n over n p), M2 and the output sources in two rows crossed between the halves, dummy fingers at every matched row end (the clamps have none), C1 inside a ring of dummy units; rows q_mismatch and inner_loop_margin_mismatch of section 3
    * - R38
      - Section 3's halves are not mirror images, so the output common mode is only 37 dB below the differential at 256 MHz.
      - medium
      - cell mirrored about one axis, a row of the project's own on the conversion
-     - open, redrawing of section 3
+     - fixed: one half drawn and mirrored, conversion 58.3 to 58.8 dB; row conversion of section 3 (at least 50 dB)
    * - R39
      - The only layout fault is caught by LVS, so nothing shows that the extracted parasitics reach a row.
      - low
      - a layout fault that keeps LVS clean and moves Q
-     - open, redrawing of section 3
+     - fixed: the C1 detour fault moves the conversion to 40.7 dB and is caught by row conversion of section 3 (Q moves only 0.03)
    * - R40
      - The model's agreement row compares the sweep it was fitted on.
      - high

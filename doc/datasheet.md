@@ -7,7 +7,7 @@ source-follower biquads run in rising Q and approximate a 0.5 dB-ripple
 Chebyshev type-I response. A bias block mirrors a PTAT reference current
 through a 5-bit current DAC, so one code, trimmed once on the tester, holds
 the -3 dB bandwidth within 8 % of 264 MHz over supply and temperature. The
-filter needs no tuning loop, and it is usable within 108 ns of the release
+filter needs no tuning loop, and it is usable within 106 ns of the release
 of power-down at every corner (wake row of the results below).
 
 ## Block diagram
@@ -85,53 +85,74 @@ CTAT core starts on its own in every run.
 
 ## Results
 
-Every figure below is from the CI run (`.ci/run`) on commit a5a3b4b, whose
-cells are the ones in this tree. In these runs the bias block and sections
-1 and 2 are simulated from their SPICE netlists and section 3 from the
-netlist that Magic extracts from its layout. Each bench first runs the
-production search at its process, 27 C and 1.8 V, then holds the code. The
-corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high MIM) and ff (1.89 V,
-85 C, low MIM).
+Every figure below is from `signoff run signoff/pomelo.toml` on commit
+891bd23, whose cells are the ones in this tree. In these runs the bias
+block and sections 1 and 2 are simulated from their SPICE netlists and
+section 3 from the netlist that Magic extracts from its layout. Each bench
+first runs the production search at its process, 27 C and 1.8 V, then holds
+the code. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high MIM)
+and ff (1.89 V, 85 C, low MIM).
 
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| trim code | transistors | 17 | 28 | 9 | 3 to 28 |
-| -3 dB bandwidth, held code, at 1.71 and 1.89 V and -40 and 85 C | transistors | 260.8 to 264.0 MHz | 260.7 to 264.6 MHz | 262.5 to 265.3 MHz | 242.88 to 285.12 MHz |
-| bandwidth at the trim condition | transistors | 262.8 MHz | | | 256.08 to 271.92 MHz |
-| 528 MHz tone rejection | transistors | 56.9 dB | 56.8 dB | 56.0 dB | at least 30 dB |
-| attenuation at 528 MHz | transistors | 56.4 dB | 56.1 dB | 55.7 dB | at least 30 dB |
-| ripple, 1 to 200 MHz | transistors | 0.67 dB | 1.24 dB | 1.31 dB | at most 1.5 dB |
-| ripple over 30 mismatch samples | transistors | 0.49 to 1.22 dB | | | at most 1.5 dB |
-| passband gain at 10 MHz | transistors | -5.30 dB | -6.15 dB | -6.07 dB | at least -6.5 dB (own row) |
-| peak of the response to 264 MHz, against 10 MHz | transistors | 0.44 dB | 2.53 dB | 0.62 dB | |
-| HD3, 400 mVpp at 80 MHz | transistors | -34.4 dBc | -38.4 dBc | -37.9 dBc | at most -40 dBc |
-| wake | transistors | 96.0 ns | 108.0 ns | 89.8 ns | at most 150 ns |
+| trim code | transistors | 17 | 27 | 9 | 3 to 28 |
+| -3 dB bandwidth, held code, at 1.71 and 1.89 V and -40 and 85 C | transistors | 261.6 to 264.9 MHz | 259.8 to 264.0 MHz | 261.7 to 264.5 MHz | 242.88 to 285.12 MHz |
+| bandwidth at the trim condition | transistors | 263.7 MHz | | | 256.08 to 271.92 MHz |
+| 528 MHz tone rejection | transistors | 56.7 dB | 57.3 dB | 56.1 dB | at least 30 dB |
+| attenuation at 528 MHz | transistors | 56.3 dB | 56.6 dB | 55.7 dB | at least 30 dB |
+| ripple, 1 to 200 MHz | transistors | 0.85 dB | 0.77 dB | 1.36 dB | at most 1.5 dB |
+| ripple over 30 mismatch samples | transistors | 0.49 to 1.40 dB | | | at most 1.5 dB |
+| passband gain at 10 MHz | transistors | -5.30 dB | -6.07 dB | -6.07 dB | at least -6.5 dB (own row) |
+| peak of the response to 264 MHz, against 10 MHz | transistors | 0.44 dB | 1.66 dB | 0.71 dB | |
+| HD3, 400 mVpp at 80 MHz | transistors | -34.9 dBc | -37.9 dBc | -37.8 dBc | at most -40 dBc |
+| wake | transistors | 92.2 ns | 106.0 ns | 88.6 ns | at most 150 ns |
 | supply current | transistors | 5.40 mA | | | at most 6 mA |
-| power-down current | transistors | | | 0.039 uA | at most 1 uA |
-| section 3 inner phase margin | transistors | 8.2 degrees | 8.5 degrees | 8.6 degrees | at least 4 degrees |
-| folded ring margin, smaller | transistors | 5.93 dB | 5.90 dB | 6.04 dB | at least 3 dB |
-| section 3 Q in the filter | transistors | 6.69 | 6.54 | 6.35 | 5.86 to 7.16 |
-| section 3 Q over the 30 mismatch samples | transistors | 6.61 to 6.72 | | | 5.86 to 7.16 |
+| power-down current | transistors | | | 0.040 uA | at most 1 uA |
+| section 3 inner phase margin | transistors | 8.7 degrees | 8.8 degrees | 9.2 degrees | at least 4 degrees |
+| folded ring margin, smaller | transistors | 5.87 dB | 5.87 dB | 5.97 dB | at least 3 dB |
+| section 3 Q in the filter | transistors | 6.62 | 6.50 | 6.26 | 5.86 to 7.16 |
+| section 3 Q over the 30 mismatch samples | transistors | 6.51 to 6.65 | | | 5.86 to 7.16 |
 | bias core loop phase margin | transistors | 51.9 degrees | 54.6 degrees | 52.4 degrees | at least 45 degrees |
-| input noise, 1 to 264 MHz (stretch, estimate from .noise) | transistors | 1063 uV rms | | | at most 700 uV rms |
-| code chosen by the model's search | model | 17 | 28 | 9 | |
-| bandwidth, model against transistors at that code | model | 0.18 % (263.31 against 262.85 MHz) | 0.27 % (261.42 against 260.71 MHz) | 0.22 % (264.00 against 264.59 MHz) | within 3 % |
-| HD3, 500 mVpp at 250 MHz (stretch) | model | -114.7 dBc | -110.1 dBc | -110.9 dBc | at most -50 dBc |
+| input noise, 1 to 264 MHz (stretch, estimate from .noise) | transistors | 1061 uV rms | | | at most 700 uV rms |
+| code chosen by the model's search | model | 17 | 27 | 9 | |
+| bandwidth, model against transistors at that code | model | 0.19 % (264.16 against 263.66 MHz) | 0.26 % (260.43 against 259.75 MHz) | 0.18 % (263.31 against 263.78 MHz) | within 3 % |
+| HD3, 500 mVpp at 250 MHz (stretch) | model | -114.3 dBc | -111.0 dBc | -110.9 dBc | at most -50 dBc |
 
 The peak to 264 MHz is read from the ac bench's response of the same run
-and lies outside the ripple row. At ss section 3 sits 3.3 % below its
-planned f0 (247.95 against 256.5 MHz) while sections 1 and 2 sit within
-2.4 %, so the response rises near the band edge. At ss the search lands on
-code 28, the top of its allowed range.
+and lies outside the ripple row. At ss section 3 sits 2.8 % below its
+planned f0 (249.2 against 256.5 MHz) while section 2 sits 0.6 % above it,
+so the response rises near the band edge.
 
 Each section fitted inside the trimmed filter (ac bench, same run):
 
 | corner | f1, Q1 | f2, Q2 | f3, Q3 | gain of sections 1, 2, 3 |
 |---|---|---|---|---|
 | plan | 100.5 MHz, 0.68 | 194.8 MHz, 1.81 | 256.5 MHz, 6.51 | |
-| tt | 99.2 MHz, 0.679 | 191.5 MHz, 1.778 | 255.7 MHz, 6.69 | -4.10, -1.08, -0.15 dB |
-| ss | 99.9 MHz, 0.693 | 199.4 MHz, 1.777 | 248.0 MHz, 6.54 | -5.21, -0.80, -0.17 dB |
-| ff | 106.0 MHz, 0.651 | 184.4 MHz, 1.741 | 261.6 MHz, 6.35 | -4.50, -1.45, -0.14 dB |
+| tt | 99.2 MHz, 0.679 | 190.9 MHz, 1.794 | 258.0 MHz, 6.62 | -4.10, -1.08, -0.16 dB |
+| ss | 98.8 MHz, 0.694 | 195.9 MHz, 1.785 | 249.2 MHz, 6.50 | -5.12, -0.80, -0.18 dB |
+| ff | 106.0 MHz, 0.651 | 183.9 MHz, 1.759 | 261.4 MHz, 6.26 | -4.50, -1.45, -0.15 dB |
+
+## Layout
+
+Section 3 is drawn as one half mirrored about the cell's vertical axis, so
+every wire and coupling of one half has its twin. Its four M1 tubs sit in a
+2 by 2 common-centroid block, M2 and the output sources are split across
+two rows crossed between the halves, every matched row ends in a dummy
+finger, and C1 sits inside the MIM array, which a ring of dummy units
+surrounds. Every wire is sized for its current (0.79 mA/um at most on
+metal 1 and 2). The cell measures 124.5 by 293.9 um (36,594 um2). Alone it
+holds the following rows (`signoff run signoff/pomelo_sect3.toml` on
+891bd23):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| Q, trimmed on its own f0 | 6.61 | 6.26 | 6.12 | 5.86 to 7.16 |
+| Q over 30 mismatch samples | 6.55 to 6.63 | | | 5.86 to 7.16 |
+| inner phase margin | 8.5 degrees | 8.9 degrees | 9.3 degrees | at least 4 degrees |
+| differential to common-mode conversion at 256 MHz | 58.4 dB | 58.3 dB | 58.8 dB | at least 50 dB (own row) |
+
+The conversion holds for the drawn cell with nominal devices. Over the
+mismatch samples the devices' own mismatch takes it down to 23.4 dB.
 
 ## Behavioural model
 
@@ -158,14 +179,14 @@ The model's bench model/pomelo_trim_tb.sv runs the production search above
 with real tones at the trim condition, holds the code at the corner's own
 supply and temperature, and reads the bandwidth and the HD3 at 250 MHz. The
 sign-off confirms each code it chooses on the transistors. The model holds
-the bandwidth to the transistors within 0.27 % at every corner (CI run on
-a5a3b4b). On the cells of fcd02aa its HD3 at 80 MHz came within 0.4 dB of
+the bandwidth to the transistors within 0.26 % at every corner (signoff run
+on 891bd23). On the cells of fcd02aa its HD3 at 80 MHz came within 0.4 dB of
 the transistors at tt and ff and 2.1 dB at ss (the model bench's parameter
 runs at code 16, against the same transient); that comparison was not
 repeated on the present cells. Its HD3 at 250 MHz is not a
 transistor figure: the cubic is fitted at 80 MHz and referred to each
 section's input, so the model cannot show the distortion born inside
-section 3 at its resonance. There the model reads -114.7 dBc at tt while the
+section 3 at its resonance. There the model reads -114.3 dBc at tt while the
 transistors read -41.4 dBc at tt on the cells of a5a3b4b
 (`benches/design/hd3_250.sp` on c1aa5ae).
 
@@ -194,15 +215,16 @@ fail.
 | section 1's follower header left out | tests/faults/sect1_header_left_out.patch | power-down current row |
 | section 2's C1 and C2 exchanged | tests/faults/sect2_capacitors_exchanged.patch | ripple row (Q2 falls to 0.88, the search rails at code 31) |
 | one M2 block of each half of section 3 on the other half's gate line | tests/faults/sect3_crossed_gate.patch | LVS of section 3 |
+| half p's C1 line in section 3 on a 45 um detour of metal 4, LVS clean | tests/faults/sect3_c1_detour.patch | conversion row of section 3 (40.7 dB) |
 
 ## Not met
 
 | item | best figure | reason |
 |---|---|---|
-| HD3, 400 mVpp at 80 MHz | -34.4 dBc at tt, -38.4 dBc at ss, -37.9 dBc at ff | Section 2's own third harmonic dominates (-36.3 dBc of the output at tt). The level chain fixes the density of its M2, and at ss section 1's sink leaves saturation at the signal trough. Nine recorded attempts reach -36.2 dBc at tt at best. |
+| HD3, 400 mVpp at 80 MHz | -34.9 dBc at tt, -37.9 dBc at ss, -37.8 dBc at ff | Section 2's own third harmonic dominates (-36.7 dBc of the output at tt). The level chain fixes the density of its M2, and at ss section 1's sink leaves saturation at the signal trough. Nine recorded attempts reach -36.2 dBc at tt at best. |
 | passband gain | -5.30 dB at 10 MHz at tt | Section 1's M2 loses gain (-4.10 dB of it). A longer M2 lifts section 2's output past section 3's input window. |
-| edge of the passband | a 2.53 dB peak at ss | Section 3 sits 3.3 % below its planned f0 at ss while sections 1 and 2 track, and section 2's f0 moves against the others' over process. |
-| input noise (stretch) | 1063 uV rms at tt | The sinks keep their current while gm1 is set by the capacitors, so their input-referred noise is high. |
+| edge of the passband | a 1.66 dB peak at ss | Section 3 sits 2.8 % below its planned f0 at ss, and section 2's f0 moves against the others' over process. |
+| input noise (stretch) | 1061 uV rms at tt | The sinks keep their current while gm1 is set by the capacitors, so their input-referred noise is high. |
 | model HD3 at 250 MHz (stretch) | passes on the model only | The model's cubic, fitted at 80 MHz and referred to each section's input, cannot show the distortion born inside section 3 at its resonance, where the transistors read -41.4 dBc at tt (hd3_250 design bench on c1aa5ae). |
 | relative tracking of the sections | f2/f1 0.816 to 1.117 over codes 3 to 28 and -40 to 85 C (tracking bench at tt on 64b95ac) | Section 2's devices sit near weak inversion, so its f0 grows faster with the code than sections 1 and 3, more than the 1 % the ripple budget allows. |
 | supply rejection of the bias lines | section 1's line current moves up to 1.61 % from 1.71 to 1.89 V (line supply bench at tt on 64b95ac) | The nbias lines drift on their own, and section 1's sink sits at its Vdsat at ss. |
