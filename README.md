@@ -48,7 +48,7 @@ The datasheet,
 
 Every transistor and model figure below is from `signoff run
 signoff/pomelo.toml` on commit 891bd23, whose cells are the ones in this
-tree. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high MIM) and ff
+tree, and the CI run on a0eb7b9 repeated each of them. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high MIM) and ff
 (1.89 V, 85 C, low MIM). Section 3 is simulated from the netlist that Magic
 extracts from its layout, and the bias block and sections 1 and 2 from
 their schematics. Each bench first runs the production search at its
@@ -142,7 +142,7 @@ Verilator, python3 with NumPy and Matplotlib, the sky130A kit under
 | `make filter` | runs the trimmed filter at typical and prints its code and figures | 2 minutes |
 | `make cases` | runs the measurement test cases and the parameter writer's tests | 2 minutes |
 | `make model` | runs the model's benches and tests in Icarus and builds them in Verilator | 4 minutes |
-| `make check` | all of the above, both sign-off configurations and a check of the plot generator; CI runs this | 25 minutes (CI run on a5a3b4b) |
+| `make check` | all of the above, both sign-off configurations and a check of the plot generator; CI runs this | 34 minutes (CI run on a0eb7b9) |
 | `make crossings` | runs the trim, loop and wake benches at the crossings of process, supply, temperature and MIM, outside CI | 15 minutes |
 | `make sweeps` | runs the bandwidth at every code at each corner and the model's HD3 against frequency, outside CI | 15 minutes |
 | `make plots` | draws the datasheet plots into `doc/plots` from the last sign-off run and the sweeps | seconds |
