@@ -16,14 +16,14 @@ Deck ``benches/design/gm_temperature.sp`` (tt, PTAT current, devices and
 currents of the first-cut sections). Each gm is normalised to its value at
 27 C.
 
-=============================== ======= ====== ======
-device                          -40 C   27 C   85 C
-=============================== ======= ====== ======
-section 1 follower, 160/0.15    0.884   1.000  1.066
-section 2 follower, 10/0.15     1.049   1.000  0.985
-section 1 feedback pfet, 400/0.18 0.989 1.000  1.010
-section 1 m = gm_p/gm_n         0.904   0.809  0.765
-=============================== ======= ====== ======
+================================= ======= ====== ======
+device                            -40 C   27 C   85 C
+================================= ======= ====== ======
+section 1 follower, 160/0.15      0.884   1.000  1.066
+section 2 follower, 10/0.15       1.049   1.000  0.985
+section 1 feedback pfet, 400/0.18 0.989   1.000  1.010
+section 1 m = gm_p/gm_n           0.904   0.809  0.765
+================================= ======= ====== ======
 
 The wide, weak-inversion follower of section 1 loses gm at -40 C, while the
 dense follower of section 2 gains it, so one PTAT current cannot hold both.
@@ -178,22 +178,22 @@ The same run, at ss (1.71 V, -40 C), tt and ff (1.89 V, 85 C). The
 bandwidth row is taken at each process corner over -40 and 85 C and 1.71 and
 1.89 V with the code held.
 
-============================ ========== ========== ==========
-figure                       ss         tt         ff
-============================ ========== ========== ==========
-trim code                    31         31         12
+============================ =========== =========== ===========
+figure                       ss          tt          ff
+============================ =========== =========== ===========
+trim code                    31          31          12
 bandwidth, held code (MHz)   181.7-298.9 152.8-327.5 96.7-271.3
-528 MHz tone rejection       45.7 dB    54.5 dB    27.8 dB
-attenuation at 528 MHz       47.1 dB    53.4 dB    52.9 dB
-ripple, 1 to 200 MHz         24.8 dB    3.1 dB     3.1 dB
-HD3 at 80 MHz                -41.5 dBc  -30.1 dBc  -6.8 dBc
-wake                         498.0 ns   86.0 ns    498.5 ns
-section 3 Q                  -2.53      1.52       38.9
-section 2 ring margin        -0.60 dB   1.69 dB    7.90 dB
-supply current               not run    5.65 mA    not run
-power-down current           not run    not run    1.43 uA
-noise, 1 to 264 MHz          not run    699.8 uV   not run
-============================ ========== ========== ==========
+528 MHz tone rejection       45.7 dB     54.5 dB     27.8 dB
+attenuation at 528 MHz       47.1 dB     53.4 dB     52.9 dB
+ripple, 1 to 200 MHz         24.8 dB     3.1 dB      3.1 dB
+HD3 at 80 MHz                -41.5 dBc   -30.1 dBc   -6.8 dBc
+wake                         498.0 ns    86.0 ns     498.5 ns
+section 3 Q                  -2.53       1.52        38.9
+section 2 ring margin        -0.60 dB    1.69 dB     7.90 dB
+supply current               not run     5.65 mA     not run
+power-down current           not run     not run     1.43 uA
+noise, 1 to 264 MHz          not run     699.8 uV    not run
+============================ =========== =========== ===========
 
 Section 2 passes its oscillation bound at ss and section 3's inner loop has a
 negative margin at ff, so the figures at those corners come from a filter
@@ -227,19 +227,19 @@ Decks ``sect3_ac.sp``, ``sect3_loop.sp``, ``sect3_hd3.sp`` and
 capacitors (C1 9.44 um and C2 45.37 um square, before the whole-filter
 placement below):
 
-=============================================== ========== ========== ==========
-figure                                          tt         ss         ff
-=============================================== ========== ========== ==========
-unit current after trim (uA)                    25.0       25.70      24.36
-Q at 27 C, 1.8 V                                6.469      6.412      6.488
-Q range over 1.71 to 1.89 V and -40 to 85 C     5.96-7.10  5.89-7.04  5.98-7.14
-inner-loop phase margin (degrees)               7.73-9.28  7.80-9.40  7.69-9.25
-HD3 at 1.71 V, -40 C (dBc)                      -41.4      -42.8      -40.5
-HD3 at 1.8 V, 27 C (dBc)                        -55.1      -55.7      -57.1
+=============================================== =========== =========== ===========
+figure                                          tt          ss          ff
+=============================================== =========== =========== ===========
+unit current after trim (uA)                    25.0        25.70       24.36
+Q at 27 C, 1.8 V                                6.469       6.412       6.488
+Q range over 1.71 to 1.89 V and -40 to 85 C     5.96-7.10   5.89-7.04   5.98-7.14
+inner-loop phase margin (degrees)               7.73-9.28   7.80-9.40   7.69-9.25
+HD3 at 1.71 V, -40 C (dBc)                      -41.4       -42.8       -40.5
+HD3 at 1.8 V, 27 C (dBc)                        -55.1       -55.7       -57.1
 M1 Vds - Vdsat at 1.71 V, -40 C, rest/peak (V)  0.286/0.164 0.326/0.205 0.246/0.124
-supply current at 1.8 V, 27 C (mA)              1.880      1.891      1.868
-power-down current at 1.89 V, 85 C (uA)         0.007      0.0007     0.037
-=============================================== ========== ========== ==========
+supply current at 1.8 V, 27 C (mA)              1.880       1.891       1.868
+power-down current at 1.89 V, 85 C (uA)         0.007       0.0007      0.037
+=============================================== =========== =========== ===========
 
 f0 reads 188.0, 256.4 and 330.4 MHz at 15, 25 and 40 uA a unit at tt, so its
 bandwidth exponent is 0.575. With a PTAT unit current f0 reads 256.6, 256.4
@@ -260,20 +260,20 @@ rebuilt (see below). Decks ``sect1_ac.sp``, ``sect2_ac.sp``, ``sect1_loop.sp``, 
 temperature slopes (k of 1.0 for nbias1, 0.9 for pbias1, 1.1 for nbias and
 1.0 for pbias):
 
-=============================================== ========== ========== ==========
-figure                                          tt         ss         ff
-=============================================== ========== ========== ==========
-section 1 f0 (MHz) and Q                        100.5/0.680 98.6/0.697 99.1/0.653
-section 2 f0 (MHz) and Q                        194.8/1.811 192.1/2.553 190.9/1.290
-ring margin, sections 1 and 2 (dB)             19.7/5.02  19.2/3.54  21.0/7.26
-section 1 HD3 share at the filter output (dBc)  -45.6      -43.1      -45.4
-section 2 HD3 share at the filter output (dBc)  -53.3      -45.1      -55.4
-supply current, sections 1 and 2 (mA)           1.185/1.493 0.880/1.255 1.398/1.565
-section 2 output common mode (V)                1.111      1.309      0.920
-section 1 sink Vds - Vdsat at rest (V)          0.035      0.015      0.068
-section 2 IBP cascode Vds - Vdsat at rest (V)   0.286      0.035      0.547
-power-down current, sections 1 and 2 (uA)       --         --         0.011/0.0003
-=============================================== ========== ========== ==========
+=============================================== ============ ============ ============
+figure                                          tt           ss           ff
+=============================================== ============ ============ ============
+section 1 f0 (MHz) and Q                        100.5/0.680  98.6/0.697   99.1/0.653
+section 2 f0 (MHz) and Q                        194.8/1.811  192.1/2.553  190.9/1.290
+ring margin, sections 1 and 2 (dB)              19.7/5.02    19.2/3.54    21.0/7.26
+section 1 HD3 share at the filter output (dBc)  -45.6        -43.1        -45.4
+section 2 HD3 share at the filter output (dBc)  -53.3        -45.1        -55.4
+supply current, sections 1 and 2 (mA)           1.185/1.493  0.880/1.255  1.398/1.565
+section 2 output common mode (V)                1.111        1.309        0.920
+section 1 sink Vds - Vdsat at rest (V)          0.035        0.015        0.068
+section 2 IBP cascode Vds - Vdsat at rest (V)   0.286        0.035        0.547
+power-down current, sections 1 and 2 (uA)       --           --           0.011/0.0003
+=============================================== ============ ============ ============
 
 Section 1's follower header is now a stacked pair, since its follower stays on
 in power-down with its gate at the 0.9 V input, and nearly all of its 0.011 uA
@@ -422,17 +422,17 @@ the trim. M1 is now 20/0.2 um and M2 320/0.2 um (gm/gds near 36), so gds2 is
 5 to 8 % of gm1 and m and the capacitor ratio set Q2. Deck ``sect2_ac.sp``
 with the bias stand-in at k of 1:
 
-============================================= ======== ======== ========
-figure                                        ss       tt       ff
-============================================= ======== ======== ========
-Q2 after trim at 27 C, 1.8 V                  1.820    1.803    1.773
+============================================= =========== =========== ===========
+figure                                        ss          tt          ff
+============================================= =========== =========== ===========
+Q2 after trim at 27 C, 1.8 V                  1.820       1.803       1.773
 Q2 at -40 / 85 C, 1.8 V                       1.871/1.786 1.814/1.770 1.768/1.737
-Q2 at the corner's own supply and temperature 2.027    --       1.738
-ring margin at the corner (dB)                5.10     5.89     6.05
+Q2 at the corner's own supply and temperature 2.027       --          1.738
+ring margin at the corner (dB)                5.10        5.89        6.05
 output common mode at -40 / 85 C (V)          1.432/1.181 1.399/1.139 1.337/1.083
-HD3 share at the filter output (dBc)          -35.8    -43.4    -52.5
-supply current (mA)                           1.554    1.509    1.468
-============================================= ======== ======== ========
+HD3 share at the filter output (dBc)          -35.8       -43.4       -52.5
+supply current (mA)                           1.554       1.509       1.468
+============================================= =========== =========== ===========
 
 Attempts on the way, each with Q2 at ss, tt and ff after trim: M2 at
 0.18 um stayed gds-bound (-9.7 % at ff); a wide M1 with a long M2 put the
@@ -446,7 +446,7 @@ Vds - Vdsat), so Q2 rises by 11 % and f2 falls to 182.6 MHz. The stack does
 not fit in 1.71 V with the output at 1.43 V.
 
 Section 3 with a folded drain
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 To widen section 3's input window, M1's drain was folded through a pfet on
 pcas into d, with a cascoded n sink taking the folded current. The window in
@@ -897,7 +897,7 @@ met on the way, with their fixes:
   bends section 2's response inside the band. Every band now scales with
   section 3's measured peak.
 - The cubic read 12 % off on a known section, because the harmonic already
-  present at a section's input adds 3/2 |U1|^2 U3 to the harmonic of u^3. The
+  present at a section's input adds ``3/2 |U1|^2 U3`` to the harmonic of u^3. The
   writer now takes the whole third-order harmonic.
 - The model refused the first parameter files, because section 1's fitted
   zero changed sign between codes (-888, +111 and +84 GHz). A section now
