@@ -16,9 +16,9 @@ model-icarus:
 model-bench: model-icarus
 	vvp -n $(OUT)/lpf_tb.vvp +model_params=$(PARAMS)
 
-# Run the trim bench with one file for the search and the held code
+# Run the trim bench and its points off the fit on a parameter file
 model-trim: model-icarus
-	vvp -n $(OUT)/trim_tb.vvp +trim_params=$(PARAMS) +run_params=$(PARAMS)
+	vvp -n $(OUT)/trim_tb.vvp +model_params=$(PARAMS)
 
 # Build both benches in Verilator
 model-verilator:

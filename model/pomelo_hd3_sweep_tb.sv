@@ -22,12 +22,13 @@ module pomelo_hd3_sweep_tb;
     return level == 0 ? 0.2 : level == 1 ? 0.4 : 0.5;
   endfunction
 
-  real inp, inn, outp, outn, iref;
+  real inp, inn, outp, outn, iref, temperature, vdd;
   logic [4:0] code;
   logic pd;
 
-  pomelo_lpf #(.PARAMS_PLUSARG("run_params")) filter (
-    .inp(inp), .inn(inn), .outp(outp), .outn(outn), .code(code), .pd(pd), .iref(iref)
+  pomelo_lpf #(.PARAMS_PLUSARG("model_params")) filter (
+    .inp(inp), .inn(inn), .outp(outp), .outn(outn), .code(code), .pd(pd), .iref(iref),
+    .temperature(temperature), .vdd(vdd)
   );
   pomelo_tester tester (
     .inp(inp), .inn(inn), .outp(outp), .outn(outn), .code(code), .pd(pd)
@@ -41,9 +42,10 @@ module pomelo_hd3_sweep_tb;
     if (!$value$plusargs("code=%d", held_code) || held_code < 0 || held_code > 31)
       $fatal(1, "hd3 sweep: plusarg +code=<0 to 31> is not given");
     #1;
-    iref = 50.0e-6 * (filter.temperature_c + 273.15) / 300.15;
-    $display("hd3 sweep at %s, %0.2f V, %0.1f C, code %0d", filter.corner, filter.vdd_v,
-             filter.temperature_c, held_code);
+    temperature = filter.fit_temperature_c[1];
+    vdd = filter.fit_vdd_v[1];
+    iref = filter.ptat_current(temperature);
+    $display("hd3 sweep at %s, %0.2f V, %0.1f C, code %0d", filter.corner, vdd, temperature, held_code);
     tester.set_code(5'(held_code));
     tester.power_up(4.0 * filter.wake_ns);
 

@@ -17,25 +17,36 @@ module pomelo_lpf #(
   output real        outn,
   input  logic [4:0] code,
   input  logic       pd,
-  input  real        iref
+  input  real        iref,
+  input  real        temperature,
+  input  real        vdd
 );
 
   localparam int SECTIONS = 3;
   localparam int FITS = 3;
+  localparam int FIELDS = 4;
+  localparam int CONDITIONS = 5;
   localparam int SECTION_KEYS = 9;
-  localparam int KEYS = SECTION_KEYS + 6 * SECTIONS;
+  localparam int KEYS_PER_SECTION = 2 + FIELDS * CONDITIONS;
+  localparam int KEYS = SECTION_KEYS + KEYS_PER_SECTION * SECTIONS;
   localparam real PI = 3.14159265358979323846;
   localparam real PREWARP_MHZ = 264.0;
+  localparam real KELVIN = 273.15;
+
+  // Fit conditions: the middle temperature and supply, then each outer
+  // temperature at the middle supply and each outer supply at the middle
+  // temperature
+  localparam int MIDDLE = 0;
+  localparam int COLD = 1;
+  localparam int HOT = 2;
+  localparam int LOW = 3;
+  localparam int HIGH = 4;
 
   // Parameter file contents
   string parameter_file;
   string corner;
-  // The supply and temperature of the fit have no term in the model. They
-  // are kept for the benches, which read them hierarchically.
-  /* verilator lint_off UNUSEDSIGNAL */
-  real temperature_c;
-  real vdd_v;
-  /* verilator lint_on UNUSEDSIGNAL */
+  real fit_temperature_c[FITS];
+  real fit_vdd_v[FITS];
   real iref_fit;
   real output_common_mode_v;
   real powerdown_output_v;
@@ -43,12 +54,13 @@ module pomelo_lpf #(
   real cubic_fit_mhz;
   int fit_code[FITS];
   real k0[SECTIONS];
-  real fit_f0_mhz[SECTIONS][FITS];
-  real fit_q[SECTIONS][FITS];
-  real fit_zero_mhz[SECTIONS][FITS];
-  real fit_gain[SECTIONS][FITS];
+  real fit_f0_mhz[SECTIONS][CONDITIONS][FITS];
+  real fit_q[SECTIONS][CONDITIONS][FITS];
+  real fit_zero_mhz[SECTIONS][CONDITIONS][FITS];
+  real fit_gain[SECTIONS][CONDITIONS][FITS];
   real cubic_in_phase[SECTIONS];
   real cubic_quadrature[SECTIONS];
+  real fit_form[SECTIONS][FIELDS][CONDITIONS][FITS];
 
   // Section values at the applied code and reference
   real f0_mhz[SECTIONS];
@@ -57,6 +69,10 @@ module pomelo_lpf #(
   real gain[SECTIONS];
   logic [4:0] applied_code;
   real applied_iref;
+  real applied_temperature;
+  real applied_vdd;
+  bit temperature_warned;
+  bit vdd_warned;
 
   // Step coefficients at the applied code
   real warped_step_ns;
@@ -90,30 +106,43 @@ module pomelo_lpf #(
 
   // Name every key of the file, section keys in the order of the file
   task automatic name_keys();
-    string field[6];
-    field = '{"k0", "f0_mhz", "q", "zero_mhz", "gain", "cubic"};
+    string field[FIELDS];
+    string condition[CONDITIONS];
+    int offset;
+    field = '{"f0_mhz", "q", "zero_mhz", "gain"};
+    condition = '{"", "_cold", "_hot", "_low", "_high"};
     key_name[0] = "corner";
-    key_name[1] = "temperature_c";
-    key_name[2] = "vdd_v";
+    key_name[1] = "temperatures_c";
+    key_name[2] = "supplies_v";
     key_name[3] = "iref_a";
     key_name[4] = "codes";
     key_name[5] = "output_common_mode_v";
     key_name[6] = "powerdown_output_v";
     key_name[7] = "wake_ns";
     key_name[8] = "cubic_fit_mhz";
-    for (int slot = SECTION_KEYS; slot < KEYS; slot++)
-      key_name[slot] = $sformatf("section%0d_%s", (slot - SECTION_KEYS) / 6 + 1,
-                                 field[(slot - SECTION_KEYS) % 6]);
+    for (int slot = SECTION_KEYS; slot < KEYS; slot++) begin
+      offset = (slot - SECTION_KEYS) % KEYS_PER_SECTION;
+      if (offset == 0)
+        key_name[slot] = $sformatf("section%0d_k0", (slot - SECTION_KEYS) / KEYS_PER_SECTION + 1);
+      else if (offset == KEYS_PER_SECTION - 1)
+        key_name[slot] = $sformatf("section%0d_cubic", (slot - SECTION_KEYS) / KEYS_PER_SECTION + 1);
+      else
+        key_name[slot] = $sformatf("section%0d_%s%s", (slot - SECTION_KEYS) / KEYS_PER_SECTION + 1,
+                                   field[(offset - 1) / CONDITIONS], condition[(offset - 1) % CONDITIONS]);
+    end
   endtask
 
   function automatic int key_count(int slot);
-    if (slot == 4) return FITS;
-    if (slot < SECTION_KEYS) return 1;
-    case ((slot - SECTION_KEYS) % 6)
-      0: return 1;
-      5: return 2;
-      default: return FITS;
-    endcase
+    int offset = (slot - SECTION_KEYS) % KEYS_PER_SECTION;
+    if (slot == 1 || slot == 2 || slot == 4) return FITS;
+    if (slot < SECTION_KEYS || offset == 0) return 1;
+    if (offset == KEYS_PER_SECTION - 1) return 2;
+    return FITS;
+  endfunction
+
+  // Give the first slot of a section's field at a condition
+  function automatic int field_slot(int s, int field, int condition);
+    return SECTION_KEYS + KEYS_PER_SECTION * s + 1 + CONDITIONS * field + condition;
   endfunction
 
   function automatic int find_slot(string key);
@@ -216,76 +245,140 @@ module pomelo_lpf #(
       if (!seen[slot]) fail_parameters($sformatf("missing key %s", key_name[slot]));
 
     // Unpack the table
-    temperature_c = table_value[1 * FITS];
-    vdd_v = table_value[2 * FITS];
     iref_fit = table_value[3 * FITS];
     output_common_mode_v = table_value[5 * FITS];
     powerdown_output_v = table_value[6 * FITS];
     wake_ns = table_value[7 * FITS];
     cubic_fit_mhz = table_value[8 * FITS];
     for (int i = 0; i < FITS; i++) begin
+      fit_temperature_c[i] = table_value[1 * FITS + i];
+      fit_vdd_v[i] = table_value[2 * FITS + i];
+      if (i > 0 && fit_temperature_c[i] <= fit_temperature_c[i - 1])
+        fail_parameters("key temperatures_c needs three rising temperatures");
+      if (i > 0 && fit_vdd_v[i] <= fit_vdd_v[i - 1])
+        fail_parameters("key supplies_v needs three rising supplies");
       value = table_value[4 * FITS + i];
       if (value != $rtoi(value) || value < 0 || value > 31 || (i > 0 && value <= fit_code[i - 1]))
         fail_parameters("key codes needs three rising whole codes from 0 to 31");
       fit_code[i] = $rtoi(value);
     end
     for (int s = 0; s < SECTIONS; s++) begin
-      slot = SECTION_KEYS + 6 * s;
+      slot = SECTION_KEYS + KEYS_PER_SECTION * s;
       k0[s] = table_value[slot * FITS];
-      cubic_in_phase[s] = table_value[(slot + 5) * FITS];
-      cubic_quadrature[s] = table_value[(slot + 5) * FITS + 1];
-      for (int i = 0; i < FITS; i++) begin
-        fit_f0_mhz[s][i] = table_value[(slot + 1) * FITS + i];
-        fit_q[s][i] = table_value[(slot + 2) * FITS + i];
-        fit_zero_mhz[s][i] = table_value[(slot + 3) * FITS + i];
-        fit_gain[s][i] = table_value[(slot + 4) * FITS + i];
-      end
+      cubic_in_phase[s] = table_value[(slot + KEYS_PER_SECTION - 1) * FITS];
+      cubic_quadrature[s] = table_value[(slot + KEYS_PER_SECTION - 1) * FITS + 1];
+      for (int c = 0; c < CONDITIONS; c++)
+        for (int i = 0; i < FITS; i++) begin
+          fit_f0_mhz[s][c][i] = table_value[field_slot(s, 0, c) * FITS + i];
+          fit_q[s][c][i] = table_value[field_slot(s, 1, c) * FITS + i];
+          fit_zero_mhz[s][c][i] = table_value[field_slot(s, 2, c) * FITS + i];
+          fit_gain[s][c][i] = table_value[field_slot(s, 3, c) * FITS + i];
+        end
     end
 
     // Check the values a section cannot do without
+    if (fit_temperature_c[0] <= -KELVIN) fail_parameters("key temperatures_c must be above absolute zero");
+    if (fit_vdd_v[0] <= 0) fail_parameters("key supplies_v must be positive");
     if (iref_fit <= 0) fail_parameters("key iref_a must be positive");
     if (wake_ns <= 0) fail_parameters("key wake_ns must be positive");
     if (cubic_fit_mhz <= 0) fail_parameters("key cubic_fit_mhz must be positive");
     for (int s = 0; s < SECTIONS; s++) begin
-      slot = SECTION_KEYS + 6 * s;
+      slot = SECTION_KEYS + KEYS_PER_SECTION * s;
       if (k0[s] <= 0) fail_parameters($sformatf("key %s must be positive", key_name[slot]));
-      for (int i = 0; i < FITS; i++) begin
-        if (fit_f0_mhz[s][i] <= 0)
-          fail_parameters($sformatf("key %s must be positive", key_name[slot + 1]));
-        if (fit_q[s][i] <= 0)
-          fail_parameters($sformatf("key %s must be positive", key_name[slot + 2]));
-        if ((fit_zero_mhz[s][i] == 0) != (fit_zero_mhz[s][0] == 0)
-            || fit_zero_mhz[s][i] * fit_zero_mhz[s][0] < 0)
-          fail_parameters($sformatf("key %s must hold one sign at every code, or 0 at every code",
-                                    key_name[slot + 3]));
-        if (fit_gain[s][i] == 0)
-          fail_parameters($sformatf("key %s must not be 0", key_name[slot + 4]));
-      end
+      for (int c = 0; c < CONDITIONS; c++)
+        for (int i = 0; i < FITS; i++) begin
+          if (fit_f0_mhz[s][c][i] <= 0)
+            fail_parameters($sformatf("key %s must be positive", key_name[field_slot(s, 0, c)]));
+          if (fit_q[s][c][i] <= 0)
+            fail_parameters($sformatf("key %s must be positive", key_name[field_slot(s, 1, c)]));
+          if ((fit_zero_mhz[s][c][i] == 0) != (fit_zero_mhz[s][0][0] == 0)
+              || fit_zero_mhz[s][c][i] * fit_zero_mhz[s][0][0] < 0)
+            fail_parameters($sformatf("key %s must hold one sign at every code and condition, or 0 at all",
+                                      key_name[field_slot(s, 2, c)]));
+          if (fit_gain[s][c][i] == 0)
+            fail_parameters($sformatf("key %s must not be 0", key_name[field_slot(s, 3, c)]));
+
+          // Keep f0 as its log and the zero as its time constant, 0 where there is none
+          fit_form[s][0][c][i] = $ln(fit_f0_mhz[s][c][i]);
+          fit_form[s][1][c][i] = fit_q[s][c][i];
+          fit_form[s][2][c][i] = fit_zero_mhz[s][c][i] != 0 ? 1.0 / fit_zero_mhz[s][c][i] : 0.0;
+          fit_form[s][3][c][i] = fit_gain[s][c][i];
+        end
     end
   endtask
 
-  // Set every section from the unit current at this code and reference
+  // Give the current of the PTAT reference the parameters were fitted on
+  function automatic real ptat_current(real temperature_c);
+    return iref_fit * (temperature_c + KELVIN) / (fit_temperature_c[1] + KELVIN);
+  endfunction
+
+  // Pass a parabola through three points and read it at x
+  function automatic real parabola(real x, real x0, real x1, real x2, real y0, real y1, real y2);
+    return y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+           + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
+           + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1));
+  endfunction
+
+  // Set every section from the unit current at this code, reference,
+  // temperature and supply. The unit current scales with iref against the
+  // PTAT current at this temperature, and every value follows a parabola
+  // in the log of the unit current through the three fitted codes.
   task automatic apply_bias();
-    int low;
-    real exponent;
-    real unit_ratio;
-    real fraction;
+    real temperature_c;
+    real vdd_v;
+    real middle;
+    real unit_log;
+    real code_log[FITS];
+    real value[FITS];
+    real result;
 
     if (!(iref > 0)) $fatal(1, "%m: iref must be positive while the filter is active (%g A)", iref);
-    low = int'(code) <= fit_code[1] ? 0 : 1;
-    fraction = real'(int'(code) - fit_code[low]) / (fit_code[low + 1] - fit_code[low]);
+    if (!is_finite(temperature) || !is_finite(vdd))
+      $fatal(1, "%m: temperature %g C or vdd %g V is not finite", temperature, vdd);
+
+    // Hold a temperature or supply beyond its fitted span at the span's end, warning once
+    temperature_c = temperature < fit_temperature_c[0] ? fit_temperature_c[0]
+                    : temperature > fit_temperature_c[FITS - 1] ? fit_temperature_c[FITS - 1] : temperature;
+    vdd_v = vdd < fit_vdd_v[0] ? fit_vdd_v[0] : vdd > fit_vdd_v[FITS - 1] ? fit_vdd_v[FITS - 1] : vdd;
+    if (temperature_c != temperature && !temperature_warned) begin
+      $display("warning: %m: temperature %g C is outside the fitted span %g to %g C, held at the nearer end",
+               temperature, fit_temperature_c[0], fit_temperature_c[FITS - 1]);
+      temperature_warned = 1;
+    end
+    if (vdd_v != vdd && !vdd_warned) begin
+      $display("warning: %m: vdd %g V is outside the fitted span %g to %g V, held at the nearer end",
+               vdd, fit_vdd_v[0], fit_vdd_v[FITS - 1]);
+      vdd_warned = 1;
+    end
+
     for (int s = 0; s < SECTIONS; s++) begin
-      exponent = $ln(fit_f0_mhz[s][low + 1] / fit_f0_mhz[s][low])
-                 / $ln((k0[s] + fit_code[low + 1]) / (k0[s] + fit_code[low]));
-      unit_ratio = iref / iref_fit * (k0[s] + code) / (k0[s] + fit_code[low]);
-      f0_mhz[s] = fit_f0_mhz[s][low] * $pow(unit_ratio, exponent);
-      q[s] = fit_q[s][low] + fraction * (fit_q[s][low + 1] - fit_q[s][low]);
-      zero_mhz[s] = fit_zero_mhz[s][low] + fraction * (fit_zero_mhz[s][low + 1] - fit_zero_mhz[s][low]);
-      gain[s] = fit_gain[s][low] + fraction * (fit_gain[s][low + 1] - fit_gain[s][low]);
+      unit_log = $ln((k0[s] + code) * iref / ptat_current(temperature));
+      for (int i = 0; i < FITS; i++) code_log[i] = $ln(k0[s] + fit_code[i]);
+      for (int field = 0; field < FIELDS; field++) begin
+
+        // Add the temperature and supply changes, which were fitted apart
+        for (int i = 0; i < FITS; i++) begin
+          middle = fit_form[s][field][MIDDLE][i];
+          value[i] = parabola(temperature_c, fit_temperature_c[0], fit_temperature_c[1], fit_temperature_c[2],
+                              fit_form[s][field][COLD][i], middle, fit_form[s][field][HOT][i])
+                     + parabola(vdd_v, fit_vdd_v[0], fit_vdd_v[1], fit_vdd_v[2],
+                                fit_form[s][field][LOW][i], middle, fit_form[s][field][HIGH][i])
+                     - middle;
+        end
+        result = parabola(unit_log, code_log[0], code_log[1], code_log[2], value[0], value[1], value[2]);
+        case (field)
+          0: f0_mhz[s] = $exp(result);
+          1: q[s] = result;
+          2: zero_mhz[s] = result != 0 ? 1.0 / result : 0.0;
+          default: gain[s] = result;
+        endcase
+      end
     end
     set_steps();
     applied_code = code;
     applied_iref = iref;
+    applied_temperature = temperature;
+    applied_vdd = vdd;
   endtask
 
   // Set the wake time constants so that both limits are met at 98 % of
@@ -370,7 +463,9 @@ module pomelo_lpf #(
         awake = 1;
         release_ns = $realtime;
       end
-      if (code !== applied_code || iref != applied_iref) apply_bias();
+      if (code !== applied_code || iref != applied_iref || temperature != applied_temperature
+          || vdd != applied_vdd)
+        apply_bias();
 
       // Run the three sections in cascade, each on u + a u^3 + cube_time d(u^3)/dt.
       // The rule only uses the sum of two neighbouring inputs, and for the

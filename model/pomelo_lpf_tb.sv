@@ -15,12 +15,13 @@ module pomelo_lpf_tb;
   localparam real HD3_TOLERANCE_DB = 0.2;
   localparam real HD3_TOLERANCE_RAD = 0.02;
 
-  real inp, inn, outp, outn, iref;
+  real inp, inn, outp, outn, iref, temperature, vdd;
   logic [4:0] code;
   logic pd;
 
   pomelo_lpf #(.PARAMS_PLUSARG("model_params")) filter (
-    .inp(inp), .inn(inn), .outp(outp), .outn(outn), .code(code), .pd(pd), .iref(iref)
+    .inp(inp), .inn(inn), .outp(outp), .outn(outn), .code(code), .pd(pd), .iref(iref),
+    .temperature(temperature), .vdd(vdd)
   );
   pomelo_tester tester (
     .inp(inp), .inn(inn), .outp(outp), .outn(outn), .code(code), .pd(pd)
@@ -30,43 +31,42 @@ module pomelo_lpf_tb;
   int bench_not_finite = 0;
 
 
-  // Compute the exact magnitude of the three biquads at a fitted code
-  function automatic real exact_gain(real freq_mhz, logic [1:0] fit);
+  // Compute the exact magnitude of the three biquads at a fitted code and condition
+  function automatic real exact_gain(real freq_mhz, logic [2:0] condition, logic [1:0] fit);
     real total = 1.0;
     real x;
     real magnitude;
     for (int s = 0; s < 3; s++) begin
-      x = freq_mhz / filter.fit_f0_mhz[s][fit];
-      magnitude = filter.fit_gain[s][fit] / $sqrt((1.0 - x * x) ** 2 + (x / filter.fit_q[s][fit]) ** 2);
-      if (filter.fit_zero_mhz[s][fit] != 0)
-        magnitude *= $sqrt(1.0 + (freq_mhz / filter.fit_zero_mhz[s][fit]) ** 2);
+      x = freq_mhz / filter.fit_f0_mhz[s][condition][fit];
+      magnitude = filter.fit_gain[s][condition][fit]
+                  / $sqrt((1.0 - x * x) ** 2 + (x / filter.fit_q[s][condition][fit]) ** 2);
+      if (filter.fit_zero_mhz[s][condition][fit] != 0)
+        magnitude *= $sqrt(1.0 + (freq_mhz / filter.fit_zero_mhz[s][condition][fit]) ** 2);
       total *= magnitude;
     end
     return total;
   endfunction
 
-  function automatic real exact_bandwidth(logic [1:0] fit);
-    real reference = exact_gain(10.0, fit);
+  function automatic real exact_bandwidth(logic [2:0] condition, logic [1:0] fit);
+    real reference = exact_gain(10.0, condition, fit);
     real low = 100.0;
     real high = 1000.0;
     real probe;
     repeat (60) begin
       probe = (low + high) / 2.0;
-      if (drop_db(reference, exact_gain(probe, fit)) > 3.0) high = probe;
+      if (drop_db(reference, exact_gain(probe, condition, fit)) > 3.0) high = probe;
       else low = probe;
     end
     return (low + high) / 2.0;
   endfunction
 
-  // Predict a section's f0 by the exponent between the fitted codes around the code
-  function automatic real predicted_f0(logic [1:0] s, int at_code, real reference_a);
-    int low = at_code <= filter.fit_code[1] ? 0 : 1;
-    real k0 = filter.k0[s];
-    real exponent = $ln(filter.fit_f0_mhz[s][low + 1] / filter.fit_f0_mhz[s][low])
-                    / $ln((k0 + filter.fit_code[low + 1]) / (k0 + filter.fit_code[low]));
-    return filter.fit_f0_mhz[s][low]
-           * $pow(reference_a / filter.iref_fit * (k0 + at_code) / (k0 + filter.fit_code[low]), exponent);
-  endfunction
+  // Move the model to a temperature and supply on the PTAT reference
+  task automatic set_condition(input real temperature_c, input real vdd_v);
+    temperature = temperature_c;
+    vdd = vdd_v;
+    iref = filter.ptat_current(temperature_c);
+    tester.wait_ns(1.0);
+  endtask
 
   function automatic real relative_error(real value, real expected);
     return value > expected ? (value - expected) / expected : (expected - value) / expected;
@@ -85,53 +85,72 @@ module pomelo_lpf_tb;
     real expected = 1.0;
     tester.set_code(5'(filter.fit_code[1]));
     tester.measure_dc(1.0e-3, 400.0, output_dc);
-    for (int s = 0; s < 3; s++) expected *= filter.fit_gain[s][1];
+    for (int s = 0; s < 3; s++) expected *= filter.fit_gain[s][0][1];
     check("dc gain", relative_error(output_dc / 1.0e-3, expected) < 1.0e-3,
           $sformatf("%0.5f against %0.5f, the product of the section gains at code %0d",
                     output_dc / 1.0e-3, expected, filter.fit_code[1]));
   endtask
 
-  task automatic check_f0_law();
-    int codes[3];
-    real worst = 0;
-    codes = '{0, 10, 30};
-    for (int i = 0; i < 3; i++) begin
-      tester.set_code(5'(codes[i]));
-      tester.wait_ns(1.0);
-      for (int s = 0; s < 3; s++)
-        if (relative_error(filter.f0_mhz[s], predicted_f0(2'(s), codes[i], iref)) > worst)
-          worst = relative_error(filter.f0_mhz[s], predicted_f0(2'(s), codes[i], iref));
-    end
-    check("f0 by the fitted exponent at codes 0, 10, 30", worst < 1.0e-9,
-          $sformatf("worst relative error %0.2e", worst));
-
-    // Lower the reference by a fifth and expect every f0 to follow
+  // Lower the reference by a fifth and expect every f0 to fall
+  task automatic check_reference();
+    real nominal_mhz[3];
+    int risen = 0;
     tester.set_code(5'(filter.fit_code[1]));
-    iref = 0.8 * filter.iref_fit;
     tester.wait_ns(1.0);
-    worst = 0;
+    for (int s = 0; s < 3; s++) nominal_mhz[s] = filter.f0_mhz[s];
+    iref = 0.8 * filter.ptat_current(temperature);
+    tester.wait_ns(1.0);
     for (int s = 0; s < 3; s++)
-      if (relative_error(filter.f0_mhz[s], predicted_f0(2'(s), filter.fit_code[1], iref)) > worst)
-        worst = relative_error(filter.f0_mhz[s], predicted_f0(2'(s), filter.fit_code[1], iref));
-    check("f0 with the reference at 0.8 iref_a", worst < 1.0e-9
-          && relative_error(filter.f0_mhz[0], filter.fit_f0_mhz[0][1]) > 0.05,
-          $sformatf("worst relative error %0.2e, section 1 at %0.2f MHz", worst, filter.f0_mhz[0]));
-    iref = filter.iref_fit;
+      if (filter.f0_mhz[s] >= 0.98 * nominal_mhz[s]) risen++;
+    check("every f0 falls by 2 % or more with the reference at 0.8 of its PTAT current", risen == 0,
+          $sformatf("f0 %0.2f, %0.2f and %0.2f MHz against %0.2f, %0.2f and %0.2f MHz", filter.f0_mhz[0],
+                    filter.f0_mhz[1], filter.f0_mhz[2], nominal_mhz[0], nominal_mhz[1], nominal_mhz[2]));
+    iref = filter.ptat_current(temperature);
     tester.wait_ns(1.0);
   endtask
 
+  // Hold a temperature beyond the fitted span at the span's end, with one warning
+  task automatic check_span();
+    real hot_mhz[3];
+    int moved = 0;
+    tester.set_code(5'(filter.fit_code[1]));
+    set_condition(filter.fit_temperature_c[2], filter.fit_vdd_v[1]);
+    for (int s = 0; s < 3; s++) hot_mhz[s] = filter.f0_mhz[s];
+    set_condition(filter.fit_temperature_c[2] + 40.0, filter.fit_vdd_v[1]);
+    for (int s = 0; s < 3; s++)
+      if (relative_error(filter.f0_mhz[s], hot_mhz[s]) > 1.0e-12) moved++;
+    check("a temperature beyond the fitted span is held at its end", moved == 0 && filter.temperature_warned,
+          $sformatf("%0d sections moved, warned %0d", moved, filter.temperature_warned));
+    set_condition(filter.fit_temperature_c[1], filter.fit_vdd_v[1]);
+  endtask
+
+  // Compare the bandwidth with the exact biquads at every fitted code at the
+  // middle condition, and at the middle code at the outer temperatures and supplies
   task automatic check_bandwidth_exact();
     real model_mhz;
     real exact_mhz;
-    for (int fit = 0; fit < 3; fit++) begin
-      tester.set_code(5'(filter.fit_code[fit]));
-      tester.find_bandwidth(150.0, 600.0, model_mhz);
-      exact_mhz = exact_bandwidth(2'(fit));
-      check($sformatf("bandwidth at code %0d against the exact biquads", filter.fit_code[fit]),
-            is_finite(model_mhz) && relative_error(model_mhz, exact_mhz) < BANDWIDTH_TOLERANCE,
-            $sformatf("model %0.3f MHz, exact %0.3f MHz, %0.3f %%", model_mhz, exact_mhz,
-                      100.0 * relative_error(model_mhz, exact_mhz)));
-    end
+    real temperatures_c[5];
+    real supplies_v[5];
+    string names[5];
+    temperatures_c = '{filter.fit_temperature_c[1], filter.fit_temperature_c[0], filter.fit_temperature_c[2],
+                       filter.fit_temperature_c[1], filter.fit_temperature_c[1]};
+    supplies_v = '{filter.fit_vdd_v[1], filter.fit_vdd_v[1], filter.fit_vdd_v[1], filter.fit_vdd_v[0],
+                   filter.fit_vdd_v[2]};
+    names = '{"middle", "cold", "hot", "low", "high"};
+    for (int condition = 0; condition < 5; condition++)
+      for (int fit = 0; fit < 3; fit++) begin
+        if (condition != 0 && fit != 1) continue;
+        set_condition(temperatures_c[condition], supplies_v[condition]);
+        tester.set_code(5'(filter.fit_code[fit]));
+        tester.find_bandwidth(150.0, 600.0, model_mhz);
+        exact_mhz = exact_bandwidth(3'(condition), 2'(fit));
+        check($sformatf("bandwidth at code %0d, %s, against the exact biquads", filter.fit_code[fit],
+                        names[condition]),
+              is_finite(model_mhz) && relative_error(model_mhz, exact_mhz) < BANDWIDTH_TOLERANCE,
+              $sformatf("model %0.3f MHz, exact %0.3f MHz, %0.3f %%", model_mhz, exact_mhz,
+                        100.0 * relative_error(model_mhz, exact_mhz)));
+      end
+    set_condition(filter.fit_temperature_c[1], filter.fit_vdd_v[1]);
   endtask
 
   // Bracket each code's edge from the code below, so a fall misses the bracket
@@ -305,12 +324,15 @@ module pomelo_lpf_tb;
   initial begin
     // Let the model read its file first
     #1;
-    iref = filter.iref_fit;
+    temperature = filter.fit_temperature_c[1];
+    vdd = filter.fit_vdd_v[1];
+    iref = filter.ptat_current(temperature);
     $display("model bench on %s, corner %s", filter.parameter_file, filter.corner);
     tester.power_up(4.0 * filter.wake_ns);
 
     check_dc_gain();
-    check_f0_law();
+    check_reference();
+    check_span();
     check_bandwidth_exact();
     check_monotonic();
     check_cubic_harmonic();

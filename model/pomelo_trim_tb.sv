@@ -14,48 +14,43 @@ module pomelo_trim_tb;
   localparam real SEARCH_LOW_MHZ = 150.0;
   localparam real SEARCH_HIGH_MHZ = 600.0;
 
-  real trim_inp, trim_inn, trim_outp, trim_outn, trim_iref;
-  logic [4:0] trim_code;
-  logic trim_pd;
-  real run_inp, run_inn, run_outp, run_outn, run_iref;
-  logic [4:0] run_code;
-  logic run_pd;
+  real inp, inn, outp, outn, iref, temperature, vdd;
+  logic [4:0] code;
+  logic pd;
+  real run_temperature;
+  real run_vdd;
 
-  pomelo_lpf #(.PARAMS_PLUSARG("trim_params")) trim_filter (
-    .inp(trim_inp), .inn(trim_inn), .outp(trim_outp), .outn(trim_outn),
-    .code(trim_code), .pd(trim_pd), .iref(trim_iref)
+  pomelo_lpf #(.PARAMS_PLUSARG("model_params")) filter (
+    .inp(inp), .inn(inn), .outp(outp), .outn(outn), .code(code), .pd(pd), .iref(iref),
+    .temperature(temperature), .vdd(vdd)
   );
-  pomelo_tester trim_tester (
-    .inp(trim_inp), .inn(trim_inn), .outp(trim_outp), .outn(trim_outn),
-    .code(trim_code), .pd(trim_pd)
+  pomelo_tester tester (
+    .inp(inp), .inn(inn), .outp(outp), .outn(outn), .code(code), .pd(pd)
   );
-
-  pomelo_lpf #(.PARAMS_PLUSARG("run_params")) run_filter (
-    .inp(run_inp), .inn(run_inn), .outp(run_outp), .outn(run_outn),
-    .code(run_code), .pd(run_pd), .iref(run_iref)
-  );
-  pomelo_tester run_tester (
-    .inp(run_inp), .inn(run_inn), .outp(run_outp), .outn(run_outn),
-    .code(run_code), .pd(run_pd)
-  );
-
-  // Give the bench reference's PTAT current at a temperature
-  function automatic real reference_current(real temperature_c);
-    return 50.0e-6 * (temperature_c + 273.15) / 300.15;
-  endfunction
-
-  // Stop on a reference that differs from the one the parameters were fitted at
-  task automatic check_reference(input string role, input real iref, input real iref_fit,
-                                 input real temperature_c);
-    $display("%s reference %0.3f uA at %0.1f C, parameters fitted at %0.3f uA",
-             role, iref * 1.0e6, temperature_c, iref_fit * 1.0e6);
-    if (iref / iref_fit > 1.01 || iref / iref_fit < 0.99)
-      $fatal(1, "%s parameters: iref_a %g A is not the bench reference %g A at %0.1f C",
-             role, iref_fit, iref, temperature_c);
-  endtask
 
   task automatic check_finite(input string name, input real value);
     if (!is_finite(value)) $fatal(1, "trim bench: %s is not a finite number", name);
+  endtask
+
+  // Move the model to a temperature and supply on the PTAT reference
+  task automatic set_condition(input real temperature_c, input real vdd_v);
+    temperature = temperature_c;
+    vdd = vdd_v;
+    iref = filter.ptat_current(temperature_c);
+  endtask
+
+  // Measure the bandwidth at a code, temperature and supply, and print it as a point
+  task automatic measure_point(input string name, input int at_code, input real temperature_c,
+                               input real vdd_v);
+    real bandwidth_mhz;
+    set_condition(temperature_c, vdd_v);
+    tester.set_code(5'(at_code));
+    tester.find_bandwidth(SEARCH_LOW_MHZ, SEARCH_HIGH_MHZ, bandwidth_mhz);
+    if (!is_finite(bandwidth_mhz))
+      $fatal(1, "trim bench: no -3 dB bandwidth between %0.0f and %0.0f MHz at code %0d, %g C, %g V",
+             SEARCH_LOW_MHZ, SEARCH_HIGH_MHZ, at_code, temperature_c, vdd_v);
+    $display("model point %s code %0d temperature %g vdd %g bw_mhz %0.3f", name, at_code, temperature_c,
+             vdd_v, bandwidth_mhz);
   endtask
 
   initial begin : trim
@@ -63,25 +58,24 @@ module pomelo_trim_tb;
     real next_drop;
     int chosen;
     int trial;
-    real bandwidth_mhz;
     real hd3;
+    int off_fit_codes[4];
 
-    // Let both models read their files first
+    // Let the model read its file first
     #1;
-    trim_iref = reference_current(trim_filter.temperature_c);
-    run_iref = reference_current(run_filter.temperature_c);
-    check_reference("trim", trim_iref, trim_filter.iref_fit, trim_filter.temperature_c);
-    check_reference("run", run_iref, run_filter.iref_fit, run_filter.temperature_c);
+    if (!$value$plusargs("run_temperature=%f", run_temperature)) run_temperature = filter.fit_temperature_c[1];
+    if (!$value$plusargs("run_vdd=%f", run_vdd)) run_vdd = filter.fit_vdd_v[1];
 
-    // Search the code at the trim parameters
-    $display("trim search at %s, %0.2f V, %0.1f C", trim_filter.corner, trim_filter.vdd_v,
-             trim_filter.temperature_c);
-    trim_tester.power_up(4.0 * trim_filter.wake_ns);
+    // Search the code at the middle temperature and supply
+    set_condition(filter.fit_temperature_c[1], filter.fit_vdd_v[1]);
+    $display("trim search at %s, %0.2f V, %0.1f C, reference %0.3f uA", filter.corner, vdd, temperature,
+             iref * 1.0e6);
+    tester.power_up(4.0 * filter.wake_ns);
     chosen = 0;
     for (int weight = 16; weight >= 1; weight /= 2) begin
       trial = chosen | weight;
-      trim_tester.set_code(5'(trial));
-      trim_tester.measure_drop(TRIM_MHZ, drop);
+      tester.set_code(5'(trial));
+      tester.measure_drop(TRIM_MHZ, drop);
       check_finite("the drop at 264 MHz", drop);
       if (keep_bit(drop)) begin
         chosen = trial;
@@ -97,36 +91,41 @@ module pomelo_trim_tb;
 
     // Keep the nearer of c and c + 1
     if (chosen < 31) begin
-      trim_tester.set_code(5'(chosen));
-      trim_tester.measure_drop(TRIM_MHZ, drop);
-      trim_tester.set_code(5'(chosen + 1));
-      trim_tester.measure_drop(TRIM_MHZ, next_drop);
+      tester.set_code(5'(chosen));
+      tester.measure_drop(TRIM_MHZ, drop);
+      tester.set_code(5'(chosen + 1));
+      tester.measure_drop(TRIM_MHZ, next_drop);
       check_finite("the drop at 264 MHz", drop);
       check_finite("the drop at 264 MHz", next_drop);
       $display("  code %2d: %0.3f dB, code %2d: %0.3f dB", chosen, drop, chosen + 1, next_drop);
       chosen = nearer_code(chosen, drop, next_drop);
       $display("  kept code %0d", chosen);
     end
-    trim_tester.power_down();
 
-    // Hold the code at the run parameters
-    $display("held code %0d at %s, %0.2f V, %0.1f C", chosen, run_filter.corner, run_filter.vdd_v,
-             run_filter.temperature_c);
-    run_tester.set_code(5'(chosen));
-    run_tester.power_up(4.0 * run_filter.wake_ns);
-    run_tester.find_bandwidth(SEARCH_LOW_MHZ, SEARCH_HIGH_MHZ, bandwidth_mhz);
-    if (!is_finite(bandwidth_mhz))
-      $fatal(1, "trim bench: no -3 dB bandwidth between %0.0f and %0.0f MHz at code %0d",
-             SEARCH_LOW_MHZ, SEARCH_HIGH_MHZ, chosen);
-    run_tester.measure_hd3(HD3_MHZ, HD3_VPP, hd3);
+    // Hold the code at the four crossings of the outer temperatures and supplies
+    measure_point("cold_low", chosen, filter.fit_temperature_c[0], filter.fit_vdd_v[0]);
+    measure_point("cold_high", chosen, filter.fit_temperature_c[0], filter.fit_vdd_v[2]);
+    measure_point("hot_low", chosen, filter.fit_temperature_c[2], filter.fit_vdd_v[0]);
+    measure_point("hot_high", chosen, filter.fit_temperature_c[2], filter.fit_vdd_v[2]);
+
+    // Measure codes off the fit, at both rails and between the fitted codes, at
+    // the middle temperature and supply
+    off_fit_codes = '{0, 9, 25, 31};
+    foreach (off_fit_codes[i])
+      measure_point($sformatf("code%0d", off_fit_codes[i]), off_fit_codes[i], filter.fit_temperature_c[1],
+                    filter.fit_vdd_v[1]);
+
+    // Read HD3 at the held code at the corner's own temperature and supply
+    set_condition(run_temperature, run_vdd);
+    tester.set_code(5'(chosen));
+    $display("held code %0d at %s, %0.2f V, %0.1f C", chosen, filter.corner, vdd, temperature);
+    tester.measure_hd3(HD3_MHZ, HD3_VPP, hd3);
     check_finite("HD3 at 250 MHz", hd3);
-    if (trim_tester.samples_not_finite + run_tester.samples_not_finite != 0)
-      $fatal(1, "trim bench: the model's outputs were not finite in %0d samples",
-             trim_tester.samples_not_finite + run_tester.samples_not_finite);
+    if (tester.samples_not_finite != 0)
+      $fatal(1, "trim bench: the model's outputs were not finite in %0d samples", tester.samples_not_finite);
 
     // Print the results
     $display("model_code = %0d", chosen);
-    $display("model_bw_mhz = %0.2f", bandwidth_mhz);
     $display("model_hd3_250_dbc = %0.1f", hd3);
     $display("trim bench done at %0.0f ns of simulated time", $realtime);
     $finish;

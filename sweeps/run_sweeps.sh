@@ -38,7 +38,7 @@ for corner in tt ss ff; do
 done
 
 # Sweep the model's HD3 at the code its trim chose
-params="$out/model/spec/model/tt/params_run.txt"
+params="$out/model/spec/model/tt/model_params.txt"
 code=$(sed -n 's/^model_code = \([0-9]*\)$/\1/p' "$out/model/spec/model/tt/command.log")
 if [ ! -f "$params" ] || [ -z "$code" ]; then
   echo "sweeps: the model run at tt left no parameters or code"
@@ -46,6 +46,6 @@ if [ ! -f "$params" ] || [ -z "$code" ]; then
 fi
 echo "sweeps: model HD3 against frequency at code $code"
 iverilog -g2012 -o "$out/model_hd3/hd3_sweep.vvp" model/pomelo_lpf.sv model/pomelo_hd3_sweep_tb.sv
-vvp -n "$out/model_hd3/hd3_sweep.vvp" +run_params="$params" +code="$code" | tee "$out/model_hd3/hd3_sweep.txt"
+vvp -n "$out/model_hd3/hd3_sweep.vvp" +model_params="$params" +code="$code" | tee "$out/model_hd3/hd3_sweep.txt"
 grep -q '^hd3 sweep done' "$out/model_hd3/hd3_sweep.txt"
 echo "sweeps: done"

@@ -14,9 +14,14 @@ SECTIONS = (1, 2, 3)
 FITTED = ("f0_mhz", "q", "zero_mhz", "gain")
 UNIT_PREFIXES = {1: "xnbias1fixed", 2: "xnbiasfixed", 3: "xnbiasfixed"}
 UNIT_CELL = "pomelo_bias_dac1"
-REFERENCE_A = 50e-6
-REFERENCE_KELVIN = 300.15
 ZERO_REACH = 100
+FIT_ERROR_LIMIT = 0.02
+KELVIN = 273.15
+
+# Fit conditions and the suffix of their keys. The outer temperatures are
+# fitted at the middle supply and the outer supplies at the middle
+# temperature, so the four crossings stay out of every fit.
+CONDITIONS = {"middle": "", "cold": "_cold", "hot": "_hot", "low": "_low", "high": "_high"}
 
 
 class ParameterError(Exception):
@@ -190,8 +195,8 @@ def section_cubics(tone, gains_third):
 
 
 def settled_zeros(zeros_mhz, f0_mhz):
-    """A section's zeros at the three codes, or none at all where the fit
-    cannot place them: a sign that changes between codes, or a zero beyond
+    """A section's zeros over the fit grid, or none at all where the fit
+    cannot place them: a sign that changes between points, or a zero beyond
     ZERO_REACH times f0, which moves the response by less than 0.1 % and
     1.2 degrees up to 2 f0."""
     signs = {math.copysign(1, zero) for zero in zeros_mhz if zero != 0}
@@ -202,21 +207,70 @@ def settled_zeros(zeros_mhz, f0_mhz):
     return list(zeros_mhz)
 
 
-def reference_current(temperature_c):
-    return REFERENCE_A*(temperature_c + 273.15)/REFERENCE_KELVIN
+def fixture_reference(fixture_text):
+    """The bench reference's current and the temperature it is given at,
+    read from the fixture's PTAT source, the one place its law is typed."""
+    pattern = re.compile(r"^breference\s+\S+\s+\S+\s+i\s*=\s*([0-9.]+)u\s*\*\s*"
+                         r"\(\s*temper\s*\+\s*273\.15\s*\)\s*/\s*([0-9.]+)\s*$", re.M)
+    found = pattern.findall(fixture_text)
+    if len(found) != 1:
+        raise ParameterError("the fixture holds no single PTAT source breference of the form "
+                             "i = Nu*(temper + 273.15)/K")
+    current, kelvin = found[0]
+    return float(current)*1e-6, float(kelvin) - KELVIN
 
 
 def format_number(value):
     return f"{value:.6g}"
 
 
-def parameter_text(corner, temperature_c, vdd_v, fits, units, cubics, common):
+def check_grid(conditions):
+    """Check that every fit condition is there and that they form a cross
+    of three rising temperatures and three rising supplies."""
+    for name in CONDITIONS:
+        if name not in conditions:
+            raise ParameterError(f"the log holds no {name} condition, a point of the fit grid")
+        for key in ("temperature_c", "vdd_v"):
+            if key not in conditions[name]:
+                raise ParameterError(f"the {name} condition gives no {key}")
+    middle, cold, hot, low, high = (conditions[name] for name in CONDITIONS)
+    same_supply = cold["vdd_v"] == middle["vdd_v"] == hot["vdd_v"]
+    same_temperature = low["temperature_c"] == middle["temperature_c"] == high["temperature_c"]
+    if not (same_supply and cold["temperature_c"] < middle["temperature_c"] < hot["temperature_c"]):
+        raise ParameterError("cold, middle and hot are not three rising temperatures at one supply")
+    if not (same_temperature and low["vdd_v"] < middle["vdd_v"] < high["vdd_v"]):
+        raise ParameterError("low, middle and high are not three rising supplies at one temperature")
+    temperatures = [cold["temperature_c"], middle["temperature_c"], hot["temperature_c"]]
+    supplies = [low["vdd_v"], middle["vdd_v"], high["vdd_v"]]
+    return temperatures, supplies
+
+
+def check_fit_errors(grid):
+    """Print every section fit's error and refuse any fit over the limit."""
+    worst = []
+    print("model_params: largest fit error in %, sections 1, 2 and 3 at codes " +
+          ", ".join(str(code) for code in CODES), file=sys.stderr)
+    for name in CONDITIONS:
+        groups = []
+        for section in SECTIONS:
+            errors = [grid[name][code][section]["fit_error"] for code in CODES]
+            groups.append(" ".join(f"{100*error:.2f}" for error in errors))
+            worst += [(error, name, section, code) for error, code in zip(errors, CODES)]
+        print(f"model_params:   {name:6s} " + " | ".join(groups), file=sys.stderr)
+    error, name, section, code = max(worst)
+    if error > FIT_ERROR_LIMIT:
+        raise ParameterError(f"the fit of section {section} at code {code}, {name} condition, is off by "
+                             f"{100*error:.2f} %, over the {100*FIT_ERROR_LIMIT:.0f} % allowed")
+
+
+def parameter_text(corner, temperatures, supplies, reference, grid, units, cubics, common):
+    reference_a, reference_c = reference
     lines = [
         "# Pomelo model parameters, written by benches/model/model_params.py",
         f"corner {corner}",
-        f"temperature_c {format_number(temperature_c)}",
-        f"vdd_v {format_number(vdd_v)}",
-        f"iref_a {reference_current(temperature_c):.6e}",
+        "temperatures_c " + " ".join(format_number(value) for value in temperatures),
+        "supplies_v " + " ".join(format_number(value) for value in supplies),
+        f"iref_a {reference_a*(temperatures[1] + KELVIN)/(reference_c + KELVIN):.6e}",
         "codes " + " ".join(str(code) for code in CODES),
         f"cubic_fit_mhz {format_number(TONE_HZ/1e6)}",
     ]
@@ -224,15 +278,20 @@ def parameter_text(corner, temperature_c, vdd_v, fits, units, cubics, common):
         lines.append(f"section{section}_k0 {units[section]}")
         values = {}
         for key in FITTED:
-            values[key] = []
-            for code in CODES:
-                try:
-                    values[key].append(fits[code][section][key])
-                except KeyError:
-                    raise ParameterError(f"no {key} of section {section} at code {code}") from None
-        values["zero_mhz"] = settled_zeros(values["zero_mhz"], values["f0_mhz"])
+            for name in CONDITIONS:
+                values[key, name] = [grid[name][code][section][key] for code in CODES]
+
+        # settle the zeros over the whole grid
+        zeros = sum((values["zero_mhz", name] for name in CONDITIONS), [])
+        f0s = sum((values["f0_mhz", name] for name in CONDITIONS), [])
+        settled = settled_zeros(zeros, f0s)
+        for index, name in enumerate(CONDITIONS):
+            values["zero_mhz", name] = settled[len(CODES)*index:len(CODES)*(index + 1)]
+
         for key in FITTED:
-            lines.append(f"section{section}_{key} " + " ".join(format_number(v) for v in values[key]))
+            for name, suffix in CONDITIONS.items():
+                lines.append(f"section{section}_{key}{suffix} " +
+                             " ".join(format_number(value) for value in values[key, name]))
         cubic = cubics[section]
         lines.append(f"section{section}_cubic {format_number(cubic.real)} {format_number(cubic.imag)}")
     for key in ("output_common_mode_v", "powerdown_output_v", "wake_ns"):
@@ -245,7 +304,7 @@ def condition_fits(condition, name):
     for code in CODES:
         for section in SECTIONS:
             values = fits.get(code, {}).get(section, {})
-            for key in FITTED + ("h240",):
+            for key in FITTED + ("fit_error",):
                 if key not in values:
                     raise ParameterError(f"{name}: no {key} of section {section} at code {code}")
             if values["f0_mhz"] <= 0 or values["q"] <= 0:
@@ -253,40 +312,59 @@ def condition_fits(condition, name):
     return fits
 
 
+def read_logs(paths):
+    """Merge the conditions of several parameter decks' logs, each of which
+    must have finished, refusing a condition run twice."""
+    conditions = {}
+    for path in paths:
+        with open(path) as handle:
+            for name, condition in parse_log(handle.read()).items():
+                if name in conditions:
+                    raise ParameterError(f"{path}: the {name} condition was run twice")
+                conditions[name] = condition
+    return conditions
+
+
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="write the model's parameter files from a parameter deck's log")
-    parser.add_argument("--log", required=True)
+    parser = argparse.ArgumentParser(description="write the model's parameter file from the parameter decks' logs")
+    parser.add_argument("--log", required=True, action="append")
     parser.add_argument("--tone", required=True)
     parser.add_argument("--netlist", required=True)
+    parser.add_argument("--fixture", required=True)
     parser.add_argument("--corner", required=True)
     parser.add_argument("--temperature", required=True)
     parser.add_argument("--vdd", required=True)
-    parser.add_argument("--trim-out", required=True)
-    parser.add_argument("--run-out", required=True)
+    parser.add_argument("--out", required=True)
     options = parser.parse_args(arguments)
 
     try:
-        # read the deck's figures and the netlist's DAC units
-        with open(options.log) as handle:
-            conditions = parse_log(handle.read())
+        # read the decks' figures, the netlist's DAC units and the reference
+        conditions = read_logs(options.log)
         with open(options.netlist) as handle:
             netlist = handle.read()
+        with open(options.fixture) as handle:
+            reference = fixture_reference(handle.read())
         units = {section: count_units(netlist, prefix) for section, prefix in UNIT_PREFIXES.items()}
         for section, count in units.items():
             if count == 0:
                 raise ParameterError(f"no {UNIT_PREFIXES[section]}* unit in {options.netlist}")
-        for name in ("trim", "run"):
-            if name not in conditions:
-                raise ParameterError(f"the log holds no {name} condition")
-        trim_fits = condition_fits(conditions["trim"], "trim")
-        run = conditions["run"]
-        run_fits = condition_fits(run, "run")
 
-        # check the run condition against the corner
-        temperature_c = finite(options.temperature, "temperature")
+        # check the fit grid and every fit's error
+        temperatures, supplies = check_grid(conditions)
+        grid = {name: condition_fits(conditions[name], name) for name in CONDITIONS}
+        check_fit_errors(grid)
+
+        # check the tone run against the corner
+        if "run" not in conditions:
+            raise ParameterError("the log holds no run condition")
+        run = conditions["run"]
+        tone_fits = run.get("codes", {}).get(TONE_CODE, {})
+        if any("h240" not in tone_fits.get(section, {}) for section in SECTIONS):
+            raise ParameterError(f"the run condition gives no gain at 240 MHz at code {TONE_CODE}")
         vdd_v = finite(options.vdd, "vdd")
+        finite(options.temperature, "temperature")
         if abs(run.get("vdd_v", float("nan")) - vdd_v) > 1e-6:
-            raise ParameterError(f"the deck ran at {run.get('vdd_v')} V, the corner is at {vdd_v} V")
+            raise ParameterError(f"the tone ran at {run.get('vdd_v')} V, the corner is at {vdd_v} V")
         for key in ("output_common_mode_v", "powerdown_output_v", "wake_ns"):
             if key not in run:
                 raise ParameterError(f"the log holds no {key}")
@@ -295,25 +373,21 @@ def main(arguments=None):
 
         # take each section's cubic at the run condition
         tone = read_tone(options.tone)
-        gains_third = {section: run_fits[TONE_CODE][section]["h240"] for section in SECTIONS}
+        gains_third = {section: tone_fits[section]["h240"] for section in SECTIONS}
         cubics = section_cubics(tone, gains_third)
 
-        # write both files
-        # The trim file carries the run condition's cubic, common mode and
-        # wake, which the small-signal search does not use.
-        trim_text = parameter_text(options.corner, 27.0, 1.8, trim_fits, units, cubics, run)
-        trim_text = trim_text.replace(
-            "\ncorner", "\n# cubic, common mode and wake are taken at the run condition\ncorner", 1)
-        run_text = parameter_text(options.corner, temperature_c, vdd_v, run_fits, units, cubics, run)
+        # The cubic, common mode and wake are taken at the corner's own
+        # temperature and supply, and hold at every other.
+        text = parameter_text(options.corner, temperatures, supplies, reference, grid, units, cubics, run)
+        text = text.replace(
+            "\ncorner", "\n# cubic, common mode and wake are taken at the corner's temperature and supply\ncorner", 1)
     except (ParameterError, OSError) as problem:
         print(f"model_params: {problem}", file=sys.stderr)
         return 1
 
-    with open(options.trim_out, "w") as handle:
-        handle.write(trim_text)
-    with open(options.run_out, "w") as handle:
-        handle.write(run_text)
-    print(f"model_params: wrote {options.trim_out} and {options.run_out}", file=sys.stderr)
+    with open(options.out, "w") as handle:
+        handle.write(text)
+    print(f"model_params: wrote {options.out}", file=sys.stderr)
     return 0
 
 

@@ -1,4 +1,4 @@
-* Pomelo model parameters
+* Pomelo model wake and tone
 vsignal signal_difference 0 dc 0 ac 1 sin(0 0.2 80meg)
 vpd pd_drive 0 dc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 
@@ -7,37 +7,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* remember the run condition
-set run_temp = 27
-if $?temp
-  set run_temp = $temp
-end
+* take the gains at 240 MHz at the corner's temperature and supply
+* The wake then runs at the same middle code as the tone.
 let run_supply = @vsupply[dc]
-set run_vdd = $&run_supply
-
-* fit the sections at the trim condition
-option temp = 27
-alter vsupply dc = 1.8
-set trim_high = 1.8
-set model_condition = trim
-echo "parameter condition trim"
-echo "parameter temperature_c 27"
-echo "parameter vdd_v 1.8"
-foreach model_code 3 16 28
-  .include benches/model/section_fits.inc
-end
-
-* fit the sections at the run condition
-option temp = $run_temp
-alter vsupply dc = $run_vdd
-set trim_high = $run_vdd
+set trim_high = $&run_supply
 set model_condition = run
 echo "parameter condition run"
-echo "parameter temperature_c $run_temp"
-echo "parameter vdd_v $run_vdd"
-foreach model_code 3 16 28
-  .include benches/model/section_fits.inc
-end
+echo "parameter vdd_v $trim_high"
+set model_code = 16
+.include benches/model/section_fits.inc
 
 * release power-down with the input at rest
 * The tone is off, so the output common mode carries no even-order ripple.

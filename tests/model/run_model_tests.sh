@@ -59,7 +59,7 @@ judge_checks() {
 judge_trim() {
   local name=$1 status=$2 case_file=$3
   local log="$out/$name.log"
-  grep -E '^(model_|warning)' "$log" | sed 's/^/    /'
+  grep -E '^(model_|model point|warning)' "$log" | sed 's/^/    /'
   if grep -q '^# expect: failure' "$case_file"; then
     if [ "$status" -eq 0 ]; then
       fail "$name ran on a broken file"
@@ -81,27 +81,27 @@ judge_trim() {
       return
     fi
   done < <(grep '^# expect: ' "$case_file")
-  local expected
-  expected=$(sed -n 's/^# expect bandwidth: *//p' "$case_file")
-  if [ -n "$expected" ]; then
-    local got
-    got=$(sed -n 's/^model_bw_mhz = *//p' "$log")
-    if ! awk -v got="$got" -v want="$expected" \
+  local point want got
+  while read -r point want; do
+    got=$(sed -n "s/^model point $point code .* bw_mhz \([^ ]*\)\$/\1/p" "$log")
+    if ! awk -v got="$got" -v want="$want" \
         'BEGIN { if (got == "" || (got - want) / want > 0.002 || (want - got) / want > 0.002) exit 1 }'; then
-      fail "$name: bandwidth $got MHz is not within 0.2 % of $expected MHz"
+      fail "$name: point $point at ${got:-no} MHz is not within 0.2 % of $want MHz"
       return
     fi
-  fi
+  done < <(sed -n 's/^# expect point: *//p' "$case_file")
   pass "$name"
 }
 
 typical=tests/cases/model_params_typical.txt
+chip=tests/cases/model_params_tt_run.txt
 
 # Build everything in Icarus
 echo "build Icarus"
 iverilog -g2012 -o "$out/measure_tb.vvp" tests/model/pomelo_measure_tb.sv || fail "Icarus build of the measurement tests"
 iverilog -g2012 -o "$out/lpf_tb.vvp" model/pomelo_lpf.sv model/pomelo_lpf_tb.sv || fail "Icarus build of the model bench"
 iverilog -g2012 -o "$out/trim_tb.vvp" model/pomelo_lpf.sv model/pomelo_trim_tb.sv || fail "Icarus build of the trim bench"
+iverilog -g2012 -o "$out/chip_tb.vvp" model/pomelo_lpf.sv model/pomelo_chip_tb.sv || fail "Icarus build of the chip bench"
 
 # Run the measurement tests and the model bench in Icarus
 run_logged icarus_measure vvp -n "$out/measure_tb.vvp"
@@ -113,34 +113,37 @@ echo "  model bench took $((SECONDS - start)) s in Icarus"
 run_logged icarus_lpf_quadrature vvp -n "$out/lpf_tb.vvp" +model_params=tests/cases/model_params_quadrature.txt
 judge_checks icarus_lpf_quadrature $?
 
+# Hold the model on the PTAT reference to the transistors of a sign-off run
+run_logged icarus_chip vvp -n "$out/chip_tb.vvp" +model_params="$chip"
+judge_checks icarus_chip $?
+
 # Run the trim bench on every case file in Icarus
 for case_file in tests/cases/model_params_*.txt; do
   name=icarus_trim_$(basename "$case_file" .txt | sed 's/^model_params_//')
   start=$SECONDS
-  run_logged "$name" vvp -n "$out/trim_tb.vvp" +trim_params="$case_file" +run_params="$typical"
+  run_logged "$name" vvp -n "$out/trim_tb.vvp" +model_params="$case_file"
   judge_trim "$name" $? "$case_file"
   echo "  took $((SECONDS - start)) s"
 done
 
 # Refuse a missing file and a missing plusarg
-run_logged icarus_trim_absent vvp -n "$out/trim_tb.vvp" \
-  +trim_params=tests/cases/model_params_absent.txt +run_params="$typical"
+run_logged icarus_trim_absent vvp -n "$out/trim_tb.vvp" +model_params=tests/cases/model_params_absent.txt
 status=$?
 if [ "$status" -ne 0 ] && grep -q 'model_params_absent.txt: cannot open the file' "$out/icarus_trim_absent.log"; then
   pass "icarus_trim_absent"
 else
   fail "icarus_trim_absent ran without its file (status $status)"
 fi
-run_logged icarus_trim_no_plusarg vvp -n "$out/trim_tb.vvp" +trim_params="$typical"
+run_logged icarus_trim_no_plusarg vvp -n "$out/trim_tb.vvp" +run_params="$typical"
 status=$?
-if [ "$status" -ne 0 ] && grep -q 'plusarg +run_params=<file> is not given' "$out/icarus_trim_no_plusarg.log"; then
+if [ "$status" -ne 0 ] && grep -q 'plusarg +model_params=<file> is not given' "$out/icarus_trim_no_plusarg.log"; then
   pass "icarus_trim_no_plusarg"
 else
   fail "icarus_trim_no_plusarg ran without its plusarg (status $status)"
 fi
 
 # Build everything in Verilator, with every warning on
-for bench in measure lpf trim; do
+for bench in measure lpf trim chip; do
   echo "build Verilator $bench"
   case $bench in
     measure) sources=(tests/model/pomelo_measure_tb.sv) ;;
@@ -160,11 +163,13 @@ run_logged verilator_measure "$out/verilator_measure/measure_tb"
 judge_checks verilator_measure $?
 run_logged verilator_lpf "$out/verilator_lpf/lpf_tb" +model_params="$typical"
 judge_checks verilator_lpf $?
-run_logged verilator_trim_typical "$out/verilator_trim/trim_tb" +trim_params="$typical" +run_params="$typical"
+run_logged verilator_trim_typical "$out/verilator_trim/trim_tb" +model_params="$typical"
 judge_trim verilator_trim_typical $? "$typical"
-for pair in lpf trim_typical; do
-  if diff <(grep -E '^(pass|fail|model_|model bench)' "$out/icarus_$pair.log") \
-          <(grep -E '^(pass|fail|model_|model bench)' "$out/verilator_$pair.log") >"$out/compare_$pair.diff"; then
+run_logged verilator_chip "$out/verilator_chip/chip_tb" +model_params="$chip"
+judge_checks verilator_chip $?
+for pair in lpf trim_typical chip; do
+  if diff <(grep -E '^(pass|fail|model_|model point|model bench)' "$out/icarus_$pair.log") \
+          <(grep -E '^(pass|fail|model_|model point|model bench)' "$out/verilator_$pair.log") >"$out/compare_$pair.diff"; then
     pass "Verilator $pair matches Icarus line for line"
   else
     sed 's/^/    /' "$out/compare_$pair.diff"

@@ -91,19 +91,45 @@ def test_cubic():
 
 
 def test_log():
-    with open(case("params_log_known.txt")) as handle:
-        conditions = model_params.parse_log(handle.read())
-    run = conditions["run"]
-    check("log: run condition read", run["vdd_v"] == 1.71 and run["temperature_c"] == -40)
-    check("log: section 2 f0 at code 28, run", run["codes"][28][2]["f0_mhz"] == 216.0)
-    check("log: section 3 gain at 240 MHz", run["codes"][16][3]["h240"] == complex(-0.3, 0.6))
-    for name in ("garbled", "missing", "unfinished", "error"):
+    conditions = model_params.read_logs([case("params_log_known.txt")])
+    check("log: five fit conditions and the run", sorted(conditions) == sorted(list(model_params.CONDITIONS) + ["run"]))
+    temperatures, supplies = model_params.check_grid(conditions)
+    check("log: grid read", temperatures == [-40, 27, 85] and supplies == [1.71, 1.8, 1.89],
+          f"{temperatures} C, {supplies} V")
+    check("log: section 2 f0 at code 28, cold", conditions["cold"]["codes"][28][2]["f0_mhz"] == 216.0)
+    check("log: section 3 gain at 240 MHz, run", conditions["run"]["codes"][16][3]["h240"] == complex(-0.3, 0.6))
+    for name in ("garbled", "missing", "unfinished", "error", "no_hot"):
         def parse_and_check(path=case(f"params_log_{name}.txt")):
-            with open(path) as handle:
-                conditions = model_params.parse_log(handle.read())
-            for condition in ("trim", "run"):
+            conditions = model_params.read_logs([path])
+            model_params.check_grid(conditions)
+            for condition in model_params.CONDITIONS:
                 model_params.condition_fits(conditions[condition], condition)
         refused(f"log {name}", parse_and_check, model_params.ParameterError)
+    refused("log: a condition run twice",
+            lambda: model_params.read_logs([case("params_log_known.txt"), case("params_log_known.txt")]),
+            model_params.ParameterError)
+
+    # refuse a fit over 2 %, and pass one at 1 %
+    conditions = model_params.read_logs([case("params_log_fit_error.txt")])
+    grid = {name: model_params.condition_fits(conditions[name], name) for name in model_params.CONDITIONS}
+    refused("log: a fit off by 2.5 %", lambda: model_params.check_fit_errors(grid), model_params.ParameterError)
+    conditions = model_params.read_logs([case("params_log_known.txt")])
+    grid = {name: model_params.condition_fits(conditions[name], name) for name in model_params.CONDITIONS}
+    try:
+        model_params.check_fit_errors(grid)
+        check("log: fits off by 1 % pass", True)
+    except model_params.ParameterError as problem:
+        check("log: fits off by 1 % pass", False, str(problem))
+
+
+def test_reference():
+    with open(os.path.join(ROOT, "benches", "include", "fixture.inc")) as handle:
+        current, temperature = model_params.fixture_reference(handle.read())
+    check("reference: the fixture's PTAT source read", abs(current - 50e-6) < 1e-12 and abs(temperature - 27) < 1e-9,
+          f"{current} A at {temperature} C")
+    fixed = "breference reference_supply iref i = 50u\n"
+    refused("reference: a source that is not PTAT", lambda: model_params.fixture_reference(fixed),
+            model_params.ParameterError)
 
 
 def test_units():
@@ -130,40 +156,47 @@ def write_tone(path, columns):
 def test_writer():
     with tempfile.TemporaryDirectory() as folder:
         tone = os.path.join(folder, "tone.txt")
-        trim = os.path.join(folder, "trim.txt")
-        run = os.path.join(folder, "run.txt")
+        out = os.path.join(folder, "model_params.txt")
         write_tone(tone, ["time", "tone_input", "tone_mid1", "tone_mid2", "tone_output"])
-        common = ["--tone", tone, "--netlist", case("params_netlist_units.spice"), "--corner", "ss",
-                  "--temperature", "-40", "--vdd", "1.71", "--trim-out", trim, "--run-out", run]
+        common = ["--tone", tone, "--netlist", case("params_netlist_units.spice"),
+                  "--fixture", os.path.join(ROOT, "benches", "include", "fixture.inc"), "--corner", "ss",
+                  "--temperature", "-40", "--out", out, "--vdd", "1.71"]
         status = model_params.main(["--log", case("params_log_known.txt")] + common)
         check("writer: known log written", status == 0)
         values = {}
-        with open(run) as handle:
+        with open(out) as handle:
             for line in handle:
                 if not line.startswith("#"):
                     words = line.split()
                     values[words[0]] = words[1:]
-        expected_iref = 50e-6*233.15/300.15
-        check("writer: reference current at -40 C", abs(float(values["iref_a"][0])/expected_iref - 1) < 1e-5,
-              values["iref_a"][0])
+        check("writer: reference current at the middle temperature",
+              abs(float(values["iref_a"][0])/50e-6 - 1) < 1e-5, values["iref_a"][0])
+        check("writer: grid", values["temperatures_c"] == ["-40", "27", "85"]
+              and values["supplies_v"] == ["1.71", "1.8", "1.89"])
         check("writer: k0 counted", values["section1_k0"] == ["22"] and values["section3_k0"] == ["18"])
-        check("writer: f0 in code order", values["section2_f0_mhz"] == ["144", "180", "216"],
+        check("writer: f0 in code order at the middle", values["section2_f0_mhz"] == ["160", "200", "240"],
               " ".join(values["section2_f0_mhz"]))
+        check("writer: f0 in code order, cold", values["section2_f0_mhz_cold"] == ["144", "180", "216"],
+              " ".join(values["section2_f0_mhz_cold"]))
+        check("writer: every field at every condition",
+              all(f"section{section}_{key}{suffix}" in values for section in model_params.SECTIONS
+                  for key in model_params.FITTED for suffix in model_params.CONDITIONS.values()))
         cubic = [float(value) for value in values["section2_cubic"]]
         check("writer: cubic and its quadrature part from the tone",
               len(cubic) == 2 and abs(cubic[0] - 0.35) < 0.01 and abs(cubic[1] - 0.8) < 0.01,
               " ".join(values["section2_cubic"]))
         check("writer: cubic fitted at 80 MHz", values["cubic_fit_mhz"] == ["80"], " ".join(values["cubic_fit_mhz"]))
         check("writer: wake and common mode", values["wake_ns"] == ["104.5"] and values["output_common_mode_v"] == ["0.61"])
-        with open(trim) as handle:
-            check("writer: trim file at 27 C", "temperature_c 27\n" in handle.read())
 
         # refuse a broken input
         status = model_params.main(["--log", case("params_log_missing.txt")] + common)
         check("writer: missing fit refused", status != 0)
-        status = model_params.main(["--log", case("params_log_known.txt")] + common[:-6] +
-                                   ["--vdd", "1.89", "--trim-out", trim, "--run-out", run])
-        check("writer: supply other than the deck's refused", status != 0)
+        status = model_params.main(["--log", case("params_log_no_hot.txt")] + common)
+        check("writer: missing grid point refused", status != 0)
+        status = model_params.main(["--log", case("params_log_fit_error.txt")] + common)
+        check("writer: fit over 2 % refused", status != 0)
+        status = model_params.main(["--log", case("params_log_known.txt")] + common[:-1] + ["1.89"])
+        check("writer: supply other than the tone deck's refused", status != 0)
         write_tone(tone, ["time", "tone_input", "tone_output"])
         status = model_params.main(["--log", case("params_log_known.txt")] + common)
         check("writer: garbled tone record refused", status != 0)
@@ -186,30 +219,36 @@ def figures_of(model, confirm):
     with open(case(model)) as handle:
         parsed = model_figures.parse_model(handle.read())
     with open(case(confirm)) as handle:
-        transistor = model_figures.parse_confirmation(handle.read(), parsed["model_code"])
-    return dict(line.split(" = ") for line in model_figures.figures(parsed, transistor))
+        transistors = model_figures.parse_confirmation([handle.read()])
+    return dict(line.split(" = ") for line in model_figures.figures(parsed, transistors))
 
 
 def test_figures():
     below = figures_of("params_model_known.txt", "params_confirm_known.txt")
-    check("figures: model below transistors", abs(float(below["bw_err_pct"]) - 8.1/270.5*100) < 1e-3,
+    check("figures: worst point, model below transistors", abs(float(below["bw_err_pct"]) - 8.1/270.5*100) < 1e-3,
           below["bw_err_pct"])
+    check("figures: bandwidths of the worst point",
+          below["model_bw_mhz"] == "262.400" and below["transistor_bw_mhz"] == "270.500")
+    check("figures: each point's error", abs(float(below["bw_err_code9_pct"]) - 1/231*100) < 1e-3,
+          below["bw_err_code9_pct"])
     above = figures_of("params_model_railed.txt", "params_confirm_railed.txt")
     check("figures: model above transistors", abs(float(above["bw_err_pct"]) - 10/240*100) < 1e-3,
           above["bw_err_pct"])
-    check("figures: five names", sorted(below) == sorted(
-        ["model_code", "transistor_bw_mhz", "model_bw_mhz", "bw_err_pct", "hd3_250_dbc"]))
+    check("figures: five names and one a point", sorted(below) == sorted(
+        ["model_code", "transistor_bw_mhz", "model_bw_mhz", "bw_err_pct", "hd3_250_dbc",
+         "bw_err_cold_low_pct", "bw_err_code9_pct"]))
     for model in ("missing", "repeated", "garbled"):
         refused(f"figures: model output {model}",
                 lambda model=model: figures_of(f"params_model_{model}.txt", "params_confirm_known.txt"),
                 model_figures.FigureError)
-    for confirm in ("other_code", "error"):
+    for confirm in ("other_code", "error", "missing_point", "other_condition"):
         refused(f"figures: confirmation {confirm}",
                 lambda confirm=confirm: figures_of("params_model_known.txt", f"params_confirm_{confirm}.txt"),
                 model_figures.FigureError)
 
 
-for test in (test_phasor, test_cubic, test_log, test_units, test_zeros, test_writer, test_figures):
+for test in (test_phasor, test_cubic, test_log, test_reference, test_units, test_zeros, test_writer,
+             test_figures):
     print(f"test {test.__name__[5:]}", flush=True)
     test()
 failed = results.count(False)
