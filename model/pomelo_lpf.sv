@@ -62,7 +62,7 @@ module pomelo_lpf #(
   real cubic_quadrature[SECTIONS];
   real fit_form[SECTIONS][FIELDS][CONDITIONS][FITS];
 
-  // Section values at the applied code and reference
+  // Section values at the applied code, reference, temperature and supply
   real f0_mhz[SECTIONS];
   real q[SECTIONS];
   real zero_mhz[SECTIONS];
@@ -140,7 +140,7 @@ module pomelo_lpf #(
     return FITS;
   endfunction
 
-  // Give the first slot of a section's field at a condition
+  // Give the slot of a section's field at a condition
   function automatic int field_slot(int s, int field, int condition);
     return SECTION_KEYS + KEYS_PER_SECTION * s + 1 + CONDITIONS * field + condition;
   endfunction
