@@ -84,7 +84,7 @@ module pomelo_chip_tb;
       vdd = point_vdd[i];
       tester.set_code(5'(point_code[i]));
       tester.wait_ns(1.0);
-      tester.find_bandwidth(150.0, 600.0, bandwidth_mhz);
+      tester.find_bandwidth(100.0, 600.0, bandwidth_mhz);
       error = (bandwidth_mhz - point_mhz[i]) / point_mhz[i];
       check($sformatf("%s, code %0d at %g C and %g V, reference %0.2f uA, within 3 %% of the transistors",
                       point_name[i], point_code[i], point_temperature[i], point_vdd[i], iref * 1.0e6),

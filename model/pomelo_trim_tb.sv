@@ -11,7 +11,8 @@ module pomelo_trim_tb;
   localparam real TRIM_MHZ = 264.0;
   localparam real HD3_MHZ = 250.0;
   localparam real HD3_VPP = 0.5;
-  localparam real SEARCH_LOW_MHZ = 150.0;
+  // Code 0 reads near 150 MHz at ss, so the bracket starts well below it
+  localparam real SEARCH_LOW_MHZ = 100.0;
   localparam real SEARCH_HIGH_MHZ = 600.0;
 
   real inp, inn, outp, outn, iref, temperature, vdd;
