@@ -247,12 +247,12 @@ Findings on the drawn filter and the model
      - The model's agreement row compares the sweep it was fitted on.
      - high
      - agreement on held-out points only
-     - open, model revision
+     - fixed: row model_agreement reads the worst of eight points that enter no fit (the held code at the four supply and temperature crossings, codes 0, 9, 25 and 31 at the trim condition), 0.43 %, 0.40 % and 0.44 % at tt, ss and ff
    * - R41
      - The model has no temperature or supply input, so with a PTAT reference it reads -14 % at -40 C and +13 % at 85 C.
      - high
      - f0 and Q fitted over temperature and supply
-     - open, model revision
+     - fixed: temperature and supply inputs, fits at -40, 27 and 85 C and 1.71, 1.8 and 1.89 V, and a chip-level bench on a PTAT reference (model/pomelo_chip_tb.sv) within 0.23 to 0.32 % of the transistors at the four crossings at tt
    * - R42
      - The model's HD3 at 250 MHz is 78 dB better than the transistors'.
      - high
