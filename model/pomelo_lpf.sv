@@ -93,6 +93,13 @@ module pomelo_lpf #(
   real common_mode_tau_ns;
   real signal_tau_ns;
 
+  // Pin warnings, one for each stretch of an unknown pd, an unknown code
+  // while active, or a missing reference, counted for the benches
+  bit pd_unknown;
+  bit code_unknown;
+  bit reference_missing;
+  int warnings = 0;
+
   // Parser scratch
   real table_value[KEYS * FITS];
   bit seen[KEYS];
@@ -332,7 +339,6 @@ module pomelo_lpf #(
     real value[FITS];
     real result;
 
-    if (!(iref > 0)) $fatal(1, "%m: iref must be positive while the filter is active (%g A)", iref);
     if (!is_finite(temperature) || !is_finite(vdd))
       $fatal(1, "%m: temperature %g C or vdd %g V is not finite", temperature, vdd);
 
@@ -413,6 +419,14 @@ module pomelo_lpf #(
     end
   endtask
 
+  string instance_path;
+  initial instance_path = $sformatf("%m");
+
+  function automatic void warn(string message);
+    warnings++;
+    $display("warning: %s: %s at %0.3f ns", instance_path, message, $realtime);
+  endfunction
+
   // Clear the sections for power-down
   task automatic clear_sections();
     for (int s = 0; s < SECTIONS; s++) begin
@@ -448,11 +462,20 @@ module pomelo_lpf #(
 
     forever begin
       #(STEP_NS);
-      if ($isunknown(pd) || $isunknown(code))
-        $fatal(1, "%m: pd or code is unknown at %0.3f ns", $realtime);
 
-      // Hold the outputs while powered down
-      if (pd) begin
+      // Warn once when a pin enters a state the filter cannot run in
+      if ($isunknown(pd) && !pd_unknown) warn("pd is unknown, the filter is held powered down");
+      pd_unknown = $isunknown(pd);
+      if (pd === 1'b0 && $isunknown(code) && !code_unknown)
+        warn("code is unknown while active, the filter is held powered down");
+      code_unknown = pd === 1'b0 && $isunknown(code);
+      if (pd === 1'b0 && !code_unknown && !(iref > 0) && !reference_missing)
+        warn($sformatf("iref is %g A, the filter gives no output until it returns", iref));
+      reference_missing = pd === 1'b0 && !code_unknown && !(iref > 0);
+
+      // Hold the outputs while powered down or without bias
+      // The code is not read here, so it may be anything while pd is high.
+      if (pd !== 1'b0 || code_unknown || reference_missing) begin
         clear_sections();
         awake = 0;
         outp = powerdown_output_v;

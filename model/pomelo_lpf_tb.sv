@@ -321,6 +321,108 @@ module pomelo_lpf_tb;
           $sformatf("%0.4f V", final_common_mode));
   endtask
 
+  // Count the samples at the power-down level over a stretch of steps
+  task automatic count_held(input int steps, output int held);
+    held = 0;
+    repeat (steps) begin
+      @(tester.tick);
+      if (outp == filter.powerdown_output_v && outn == filter.powerdown_output_v) held++;
+      if (!is_finite(outp) || !is_finite(outn)) bench_not_finite++;
+    end
+  endtask
+
+  // Hold a state for a stretch under a tone and count the held samples and warnings
+  task automatic hold_under_tone(input int steps, output int held, output int warned);
+    real samples[];
+    int warnings_before = filter.warnings;
+    fork
+      tester.run_tone(WAKE_TONE_MHZ, 0.5, 0.0, steps * tester.STEP_NS, samples);
+      count_held(steps, held);
+    join
+    warned = filter.warnings - warnings_before;
+  endtask
+
+  // Check that the filter passes a tone again once its pins are good
+  task automatic check_recovery(input string prefix, input string name);
+    real samples[];
+    real amplitude;
+    tester.wait_ns(4.0 * filter.wake_ns);
+    tester.run_tone(WAKE_TONE_MHZ, SMALL_VPP, 20.0, 40.0, samples);
+    amplitude = tone_amplitude(samples, tester.STEP_NS, WAKE_TONE_MHZ);
+    check($sformatf("%stone passes again after %s", prefix, name), is_finite(amplitude) && amplitude > SMALL_VPP / 4.0,
+          $sformatf("%0.2f mV peak", 1.0e3 * amplitude));
+  endtask
+
+  // Take the reference away while active, as a chip simulation can
+  task automatic check_reference_loss();
+    int held;
+    int warned;
+    tester.set_code(5'(filter.fit_code[1]));
+    tester.power_up(4.0 * filter.wake_ns);
+
+    // Run the reference at zero, then not a number, for 2 ns each while active
+    for (int i = 0; i < 2; i++) begin
+      string state = "at 0";
+      iref = 0.0;
+      if (i == 1) begin
+        state = "not a number";
+        iref = not_a_number();
+      end
+      hold_under_tone(40, held, warned);
+      iref = filter.iref_fit;
+      check($sformatf("iref %s for 2 ns gives no output and one warning", state),
+            held == 40 && warned == 1, $sformatf("%0d of 40 samples held, %0d warnings", held, warned));
+      check_recovery("", {"iref ", state});
+    end
+  endtask
+
+  // Drive pd and code unknown. Unknown values only exist in a four-state
+  // simulator, so these checks are skipped in Verilator, and they run after
+  // the sample count so that both simulators print the same lines before them.
+  task automatic check_unknown_pins();
+    localparam logic UNKNOWN = 1'bx;
+    localparam int HOLD_STEPS = 400;
+    int held;
+    int warned;
+    bit four_state;
+
+    // Find whether the code pins can hold an unknown value
+    tester.set_code(5'bx);
+    four_state = $isunknown(code);
+    tester.set_code(5'(filter.fit_code[1]));
+    if (!four_state) begin
+      $display("skip: four-state: unknown pd and code need a four-state simulator");
+      return;
+    end
+
+    // Leave code unknown in power-down, then release with a good code
+    tester.power_down();
+    tester.set_code(5'bx);
+    hold_under_tone(HOLD_STEPS, held, warned);
+    check("four-state: code unknown in power-down is ignored", held == HOLD_STEPS && warned == 0,
+          $sformatf("%0d of %0d samples held, %0d warnings", held, HOLD_STEPS, warned));
+    tester.set_code(5'(filter.fit_code[1]));
+    tester.set_pd(1'b0);
+    check_recovery("four-state: ", "release with a good code");
+
+    // Make pd unknown
+    tester.set_pd(UNKNOWN);
+    hold_under_tone(HOLD_STEPS, held, warned);
+    check("four-state: pd unknown acts as power-down with one warning", held == HOLD_STEPS && warned == 1,
+          $sformatf("%0d of %0d samples held, %0d warnings", held, HOLD_STEPS, warned));
+    tester.set_pd(1'b0);
+    check_recovery("four-state: ", "pd unknown");
+
+    // Make one code bit unknown while active
+    tester.set_code(5'(filter.fit_code[1]) ^ 5'b0000x);
+    hold_under_tone(HOLD_STEPS, held, warned);
+    check("four-state: code unknown while active gives no output and one warning",
+          held == HOLD_STEPS && warned == 1,
+          $sformatf("%0d of %0d samples held, %0d warnings", held, HOLD_STEPS, warned));
+    tester.set_code(5'(filter.fit_code[1]));
+    check_recovery("four-state: ", "code unknown");
+  endtask
+
   initial begin
     // Let the model read its file first
     #1;
@@ -338,10 +440,12 @@ module pomelo_lpf_tb;
     check_cubic_harmonic();
     check_powerdown();
     check_wake();
+    check_reference_loss();
     check("outputs finite in every sample",
           tester.samples_taken > 0 && tester.samples_not_finite + bench_not_finite == 0,
           $sformatf("%0d of %0d tester samples and %0d bench samples not finite",
                     tester.samples_not_finite, tester.samples_taken, bench_not_finite));
+    check_unknown_pins();
 
     $display("model bench: %0d checks passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "model bench: %0d checks failed", failed);

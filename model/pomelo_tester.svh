@@ -88,6 +88,10 @@ module pomelo_tester #(
     code = value;
   endtask
 
+  task automatic set_pd(input logic value);
+    pd = value;
+  endtask
+
   // Drive a differential sine and record the output after settling
   task automatic run_tone(input real freq_mhz, input real vpp, input real settle_ns,
                           input real window_ns, output real samples[]);

@@ -159,6 +159,8 @@ for bench in measure lpf trim chip; do
 done
 
 # Run the Verilator builds and compare them with Icarus
+# Verilator is two-state, so the bench skips its four-state checks there and
+# they stay out of the comparison, with the check counts that include them.
 run_logged verilator_measure "$out/verilator_measure/measure_tb"
 judge_checks verilator_measure $?
 run_logged verilator_lpf "$out/verilator_lpf/lpf_tb" +model_params="$typical"
@@ -168,8 +170,9 @@ judge_trim verilator_trim_typical $? "$typical"
 run_logged verilator_chip "$out/verilator_chip/chip_tb" +model_params="$chip"
 judge_checks verilator_chip $?
 for pair in lpf trim_typical chip; do
-  if diff <(grep -E '^(pass|fail|model_|model point|model bench)' "$out/icarus_$pair.log") \
-          <(grep -E '^(pass|fail|model_|model point|model bench)' "$out/verilator_$pair.log") >"$out/compare_$pair.diff"; then
+  if diff <(grep -E '^(pass|fail|model_|model point|model bench)' "$out/icarus_$pair.log" | grep -v 'four-state') \
+          <(grep -E '^(pass|fail|model_|model point|model bench)' "$out/verilator_$pair.log" | grep -v 'four-state') \
+          >"$out/compare_$pair.diff"; then
     pass "Verilator $pair matches Icarus line for line"
   else
     sed 's/^/    /' "$out/compare_$pair.diff"
