@@ -2193,3 +2193,80 @@ M2 drain strips at 0.54 mA on       the 0.29 um source-drain pitch of the    0.8
 1 mA of one half's supply across    vdd pinned on one side only              vdd and vss pinned on both sides
 the axis on 1 um buses
 =================================== ======================================== ==========================================
+
+Model over temperature and supply
+---------------------------------
+
+The model takes temperature and supply as real inputs. Its parameter runs
+fit each section's f0, Q, zero and gain at codes 3, 16 and 28 at five
+conditions: 27 C and 1.8 V, -40 and 85 C at 1.8 V, and 1.71 and 1.89 V at
+27 C. Two decks (over temperature and over supply) and the wake and tone
+deck run side by side, one ngspice thread each, in 110 to 152 s a corner.
+The model adds the temperature and supply parabolas through these fits and
+follows a parabola across the codes in ln((k0 + code) iref / Iptat(T)),
+which removes the kink of the former two-piece exponent at code 16 and
+lets a PTAT reference at chip level move the model. The PTAT law is typed
+once, in the model's ptat_current(), and its value is read from the
+fixture's reference. Each section fit prints its error and fails above
+2 %. The largest read is 1.50 % (ff, section 2, -40 C, code 28).
+
+The agreement row now reads only points that enter no fit: the held code at
+the four crossings of 1.71 and 1.89 V with -40 and 85 C, and codes 0, 9,
+25 and 31 at 27 C and 1.8 V. Bandwidth in MHz, transistors against the
+model (``signoff sim signoff/pomelo.toml model --corner C`` on 764db01 at
+tt and ff and on 09c3982 at ss, the cells of 891bd23):
+
+=========== ========================= ========================= =========================
+point       tt                        ss                        ff
+=========== ========================= ========================= =========================
+cold, low   261.612 / 262.338, 0.28 % 259.750 / 260.629, 0.34 % 263.328 / 264.108, 0.30 %
+cold, high  263.045 / 263.895, 0.32 % 261.592 / 262.399, 0.31 % 264.457 / 265.604, 0.43 %
+hot, low    263.191 / 263.986, 0.30 % 261.939 / 262.979, 0.40 % 261.653 / 262.064, 0.16 %
+hot, high   264.908 / 265.512, 0.23 % 264.014 / 264.749, 0.28 % 263.784 / 263.681, 0.04 %
+code 0      174.613 / 175.363, 0.43 % 150.410 / 150.949, 0.36 % 203.650 / 204.538, 0.44 %
+code 9      225.753 / 226.419, 0.30 % 194.612 / 195.291, 0.35 % 263.791 / 264.261, 0.18 %
+code 25     296.773 / 297.464, 0.23 % 256.282 / 257.120, 0.33 % 346.812 / 347.177, 0.11 %
+code 31     319.320 / 319.955, 0.20 % 275.813 / 276.712, 0.33 % 372.943 / 373.178, 0.06 %
+worst       0.43 % (held code 17)     0.40 % (held code 27)     0.44 % (held code 9)
+=========== ========================= ========================= =========================
+
+The chip-level bench (model/pomelo_chip_tb.sv) drives the model from a
+PTAT reference that follows its temperature input and holds code 17 within
+0.23 to 0.32 % of the tt transistors at the four crossings, whose figures
+it types in from the tt run on 764db01. It runs in Icarus and in Verilator.
+
+The model's pins no longer stop a simulation. The code is not read while
+pd is high, an unknown pd or an unknown code while active holds the filter
+powered down, and a reference at zero or not a number gives the power-down
+output until it returns, each with one warning. The self-checking bench
+covers each case. The four-state cases run in Icarus only, since Verilator
+is two-state, and the comparison of the two simulators leaves them out.
+
+The distortion and the wake of the model are as before: the cubic is fitted
+at 80 MHz at code 16 and referred to each section's input, and the wake is
+the common mode's settling rule, now read at code 16 (wake_ns 94.1 ns at
+tt against 84.9 ns when it ran at code 28). A first fit of each section's
+cubic in its M2 current on tones from 10 to 264 MHz at two amplitudes read
+the model's HD3 at 250 MHz within 0.7 to 2.3 dB of the transistors, but at
+80 MHz it missed by 3.1, 4.7 and 6.8 dB at tt, ss and ff (each section's
+fit error 47 to 82 % rms, and section 2's harmonic grows faster than a
+cubic), and its bench took 6.5 to 7.4 minutes a corner on three threads.
+It was not kept in this cut.
+
+========================================= ========================================= =========================================
+failure                                   cause                                     fix
+========================================= ========================================= =========================================
+Icarus refused the bench's list of        Icarus takes no unpacked array as a       a local array in the initial block
+off-fit codes                             localparam
+Icarus refused a task with a ref port     Icarus has no ref ports, and Verilator    the span hold written inline in apply_bias
+                                          then flagged unused inout flags
+chip bench stopped on iref at 0 A         the reference followed the temperature    inputs change only on the tester's
+                                          in an always block that raced the         half-step tick
+                                          model's step at 1 ns
+search bracket left no room at ss         code 0 reads 150.41 MHz at ss, just       the bracket starts at 100 MHz
+                                          above the 150 MHz bracket
+typical test's trim moved a code          the smooth code law put the drop at code  expectations recomputed from an exact
+                                          15 at 3.53 dB against 3.36 dB             evaluation written apart from the model
+Verilator read $isunknown of 1'bx as true Verilator is two-state                    four-state cases detected by driving the
+                                                                                    code pins, and run in Icarus only
+========================================= ========================================= =========================================

@@ -262,7 +262,7 @@ Findings on the drawn filter and the model
      - An unknown pd or code, or a reference at zero, stops a chip simulation.
      - medium
      - code ignored in power-down, unknown pd as power-down with a warning
-     - open, model revision
+     - fixed: code not read in power-down, an unknown pd or code held as power-down and a missing reference as no output, each with one warning; the four-state cases run in Icarus in model/pomelo_lpf_tb.sv (Verilator is two-state and skips them)
    * - R44
      - The model's wake is a typed-in rule (112 ns against 78 ns on transistors).
      - medium

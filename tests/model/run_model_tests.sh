@@ -170,8 +170,11 @@ judge_trim verilator_trim_typical $? "$typical"
 run_logged verilator_chip "$out/verilator_chip/chip_tb" +model_params="$chip"
 judge_checks verilator_chip $?
 for pair in lpf trim_typical chip; do
-  if diff <(grep -E '^(pass|fail|model_|model point|model bench)' "$out/icarus_$pair.log" | grep -v 'four-state') \
-          <(grep -E '^(pass|fail|model_|model point|model bench)' "$out/verilator_$pair.log" | grep -v 'four-state') \
+  # Icarus alone runs the four-state checks, so their lines and the totals are left out
+  if diff <(grep -E '^(pass|fail|model_|model point|model bench)' "$out/icarus_$pair.log" \
+              | grep -v -e 'four-state' -e '^model bench: [0-9]* checks') \
+          <(grep -E '^(pass|fail|model_|model point|model bench)' "$out/verilator_$pair.log" \
+              | grep -v -e 'four-state' -e '^model bench: [0-9]* checks') \
           >"$out/compare_$pair.diff"; then
     pass "Verilator $pair matches Icarus line for line"
   else

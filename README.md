@@ -12,8 +12,8 @@ single code trims the bandwidth once at test and the n and p currents of a
 section move together.
 Section 3 is drawn, and every row runs with its extracted netlist. A
 real-number SystemVerilog model of the whole filter, fitted on the
-transistors at each corner, carries the production trim for the receiver's
-chip-level simulations. The filter meets every row of its specification at
+transistors at each corner over code, temperature and supply, carries the
+production trim for the receiver's chip-level simulations. The filter meets every row of its specification at
 ss, tt and ff except HD3, and it misses the noise stretch (see
 `signoff/pending`).
 The datasheet,
@@ -76,7 +76,7 @@ listed in `signoff/pending`.
 | section 3 Q in the filter | 6.62 | 6.50 | 6.26 | 5.86 to 7.16 |
 | bias core loop phase margin | 51.9 degrees | 54.6 degrees | 52.4 degrees | 45 degrees |
 | input noise, 1 to 264 MHz (estimate from .noise, stretch) | 1061 uV rms | | | 700 uV rms |
-| model against transistors, bandwidth at the model's code (model) | 0.19 % at code 17 | 0.26 % at code 27 | 0.18 % at code 9 | 3 % |
+| model against transistors, worst bandwidth error over eight points off the fit (model) | 0.43 % | 0.40 % | 0.44 % | 3 % |
 | HD3, 500 mVpp at 250 MHz (model, stretch) | -114.3 dBc | -111.0 dBc | -110.9 dBc | -50 dBc |
 
 The model's 250 MHz figure is not a transistor figure (the transistors read

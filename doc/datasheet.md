@@ -115,7 +115,7 @@ and ff (1.89 V, 85 C, low MIM).
 | bias core loop phase margin | transistors | 51.9 degrees | 54.6 degrees | 52.4 degrees | at least 45 degrees |
 | input noise, 1 to 264 MHz (stretch, estimate from .noise) | transistors | 1061 uV rms | | | at most 700 uV rms |
 | code chosen by the model's search | model | 17 | 27 | 9 | |
-| bandwidth, model against transistors at that code | model | 0.19 % (264.16 against 263.66 MHz) | 0.26 % (260.43 against 259.75 MHz) | 0.18 % (263.31 against 263.78 MHz) | within 3 % |
+| bandwidth, model against transistors, worst of eight points off the fit | model | 0.43 % | 0.40 % | 0.44 % | within 3 % |
 | HD3, 500 mVpp at 250 MHz (stretch) | model | -114.3 dBc | -111.0 dBc | -110.9 dBc | at most -50 dBc |
 
 The peak to 264 MHz is read from the ac bench's response of the same run
@@ -158,37 +158,66 @@ mismatch samples the devices' own mismatch takes it down to 23.4 dB.
 
 model/pomelo_lpf.sv is a real-number SystemVerilog model of the filter for
 chip-level simulation. Its ports are the filter's pins, with inp, inn, outp,
-outn and iref as real values (volts and amperes). Each section is a biquad
-with its f0, Q, zero and DC gain, fed with its own input plus a cubic term
-whose quadrature part grows with frequency, and the code sets every f0
-through the DAC's unit current and the measured bandwidth exponent. The
-model reads a parameter file, named by the plusarg its PARAMS_PLUSARG
-parameter gives, that benches/model/run_model.sh writes from ngspice runs of
-the transistors at one corner. Every value in that file comes from those runs.
+outn and iref as real values (volts and amperes), and two real inputs,
+temperature (C) and vdd (V), which you drive from the chip's own
+conditions. Each section is a biquad with its f0, Q, zero and DC gain, fed
+with its own input plus a cubic term whose quadrature part grows with
+frequency. The model reads a parameter file, named by the plusarg its
+PARAMS_PLUSARG parameter gives, that benches/model/run_model.sh writes from
+ngspice runs of the transistors at one corner. Every value in that file
+comes from those runs.
+
+Each section's f0, Q, zero and gain are fitted inside the whole filter at
+codes 3, 16 and 28 at five conditions: 27 C and 1.8 V, -40 and 85 C at
+1.8 V, and 1.71 and 1.89 V at 27 C. The model adds a parabola in
+temperature and one in supply through these fits, and across the codes it
+follows a parabola in the log of the unit current, ln((k0 + code) iref /
+Iptat(T)), where Iptat(T) is the bench's PTAT reference at the model's
+temperature input (50 uA at 27 C, proportional to absolute temperature).
+A PTAT reference at chip level therefore moves the model as it moves the
+transistors. A temperature or supply outside the fitted span is held at
+the span's end, with one warning.
 
 | parameter file key | meaning |
 |---|---|
+| temperatures_c, supplies_v | the three temperatures and supplies of the fits |
+| iref_a | the PTAT reference at the middle temperature |
 | codes | the three codes of the fits (3, 16, 28) |
-| sectionN_f0_mhz, _q, _zero_mhz, _gain | fitted inside the whole filter at each code |
+| sectionN_f0_mhz, _q, _zero_mhz, _gain | fitted inside the whole filter at each code, at 27 C and 1.8 V |
+| the same keys with _cold, _hot, _low and _high | the same fits at -40 C, 85 C, 1.71 V and 1.89 V |
 | sectionN_k0 | fixed DAC units of the section's lines, counted from the netlist |
 | sectionN_cubic | in-phase and quadrature cubic, 1/V^2, referred to the section's input |
 | cubic_fit_mhz | tone frequency of the cubic fit (80 MHz, 400 mVpp) |
-| output_common_mode_v, powerdown_output_v, wake_ns | from a power-down release on transistors |
+| output_common_mode_v, powerdown_output_v, wake_ns | from a power-down release on transistors at code 16 |
+
+The pins behave as follows:
+
+| condition | model |
+|---|---|
+| pd high | outputs at the power-down level, code not read |
+| pd unknown | held powered down, one warning |
+| code unknown while pd is low | held powered down, one warning |
+| iref at zero, negative or not a number while pd is low | no output (power-down level), one warning, and the filter returns with the reference |
 
 The model's bench model/pomelo_trim_tb.sv runs the production search above
-with real tones at the trim condition, holds the code at the corner's own
-supply and temperature, and reads the bandwidth and the HD3 at 250 MHz. The
-sign-off confirms each code it chooses on the transistors. The model holds
-the bandwidth to the transistors within 0.26 % at every corner (signoff run
-on 891bd23). On the cells of fcd02aa its HD3 at 80 MHz came within 0.4 dB of
-the transistors at tt and ff and 2.1 dB at ss (the model bench's parameter
-runs at code 16, against the same transient); that comparison was not
-repeated on the present cells. Its HD3 at 250 MHz is not a
-transistor figure: the cubic is fitted at 80 MHz and referred to each
-section's input, so the model cannot show the distortion born inside
-section 3 at its resonance. There the model reads -114.3 dBc at tt while the
-transistors read -41.4 dBc at tt on the cells of a5a3b4b
-(`benches/design/hd3_250.sp` on c1aa5ae).
+with real tones at 27 C and 1.8 V, then holds the code at the four
+crossings of 1.71 and 1.89 V with -40 and 85 C, and runs codes 0, 9, 25
+and 31 at 27 C and 1.8 V. None of these eight points enters a fit. The
+sign-off runs the transistors at the same points, and the model_agreement
+row holds the worst error. The model reads within 0.43 % of the transistors
+at tt, 0.40 % at ss and 0.44 % at ff (model bench on 764db01 at tt and ff
+and on 09c3982 at ss, the cells of this tree). The chip-level bench
+model/pomelo_chip_tb.sv runs the model on a PTAT reference that follows its
+temperature input, and holds code 17 within 0.23 to 0.32 % of the
+transistors at the four crossings at tt.
+
+The model's HD3 at 250 MHz is not a transistor figure: the cubic is fitted
+at 80 MHz and referred to each section's input, so the model cannot show
+the distortion born inside section 3 at its resonance. There the model
+reads -114.3 dBc at tt while the transistors read -41.4 dBc at tt on the
+cells of a5a3b4b (`benches/design/hd3_250.sp` on c1aa5ae). Its wake is a
+rule from the common-mode settling of the transistors, not a fit of the
+tone's settling.
 
 ## Curves
 
