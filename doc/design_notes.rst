@@ -2214,7 +2214,8 @@ The agreement row now reads only points that enter no fit: the held code at
 the four crossings of 1.71 and 1.89 V with -40 and 85 C, and codes 0, 9,
 25 and 31 at 27 C and 1.8 V. Bandwidth in MHz, transistors against the
 model (``signoff sim signoff/pomelo.toml model --corner C`` on 764db01 at
-tt and ff and on 09c3982 at ss, the cells of 891bd23):
+tt and ff and on 09c3982 at ss, the cells of 891bd23, and repeated in the CI
+run on 237c6ea):
 
 =========== ========================= ========================= =========================
 point       tt                        ss                        ff

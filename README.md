@@ -48,7 +48,8 @@ The datasheet,
 
 Every transistor and model figure below is from `signoff run
 signoff/pomelo.toml` on commit 891bd23, whose cells are the ones in this
-tree, and the CI run on a0eb7b9 repeated each of them. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high MIM) and ff
+tree, and the CI run on a0eb7b9 repeated each of them. The two model rows
+are from the CI run on 237c6ea, which repeated every other figure. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high MIM) and ff
 (1.89 V, 85 C, low MIM). Section 3 is simulated from the netlist that Magic
 extracts from its layout, and the bias block and sections 1 and 2 from
 their schematics. Each bench first runs the production search at its
@@ -77,7 +78,7 @@ listed in `signoff/pending`.
 | bias core loop phase margin | 51.9 degrees | 54.6 degrees | 52.4 degrees | 45 degrees |
 | input noise, 1 to 264 MHz (estimate from .noise, stretch) | 1061 uV rms | | | 700 uV rms |
 | model against transistors, worst bandwidth error over eight points off the fit (model) | 0.43 % | 0.40 % | 0.44 % | 3 % |
-| HD3, 500 mVpp at 250 MHz (model, stretch) | -114.3 dBc | -111.0 dBc | -110.9 dBc | -50 dBc |
+| HD3, 500 mVpp at 250 MHz (model, stretch) | -114.3 dBc | -110.8 dBc | -110.5 dBc | -50 dBc |
 
 The model's 250 MHz figure is not a transistor figure (the transistors read
 -41.4 dBc at tt, design bench hd3_250 on c1aa5ae), as the datasheet
@@ -142,7 +143,7 @@ Verilator, python3 with NumPy and Matplotlib, the sky130A kit under
 | `make filter` | runs the trimmed filter at typical and prints its code and figures | 2 minutes |
 | `make cases` | runs the measurement test cases and the parameter writer's tests | 2 minutes |
 | `make model` | runs the model's benches and tests in Icarus and builds them in Verilator | 4 minutes |
-| `make check` | all of the above, both sign-off configurations and a check of the plot generator; CI runs this | 34 minutes (CI run on a0eb7b9) |
+| `make check` | all of the above, both sign-off configurations and a check of the plot generator; CI runs this | 41 minutes (CI run on 237c6ea) |
 | `make crossings` | runs the trim, loop and wake benches at the crossings of process, supply, temperature and MIM, outside CI | 15 minutes |
 | `make sweeps` | runs the bandwidth at every code at each corner and the model's HD3 against frequency, outside CI | 15 minutes |
 | `make plots` | draws the datasheet plots into `doc/plots` from the last sign-off run and the sweeps | seconds |

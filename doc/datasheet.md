@@ -85,8 +85,10 @@ CTAT core starts on its own in every run.
 
 ## Results
 
-Every figure below is from `signoff run signoff/pomelo.toml` on commit
-891bd23, whose cells are the ones in this tree. In these runs the bias
+Every transistor figure below is from `signoff run signoff/pomelo.toml` on
+commit 891bd23, whose cells are the ones in this tree, and the model
+figures are from the CI run on 237c6ea, which repeated every transistor
+figure. In these runs the bias
 block and sections 1 and 2 are simulated from their SPICE netlists and
 section 3 from the netlist that Magic extracts from its layout. Each bench
 first runs the production search at its process, 27 C and 1.8 V, then holds
@@ -116,7 +118,7 @@ and ff (1.89 V, 85 C, low MIM).
 | input noise, 1 to 264 MHz (stretch, estimate from .noise) | transistors | 1061 uV rms | | | at most 700 uV rms |
 | code chosen by the model's search | model | 17 | 27 | 9 | |
 | bandwidth, model against transistors, worst of eight points off the fit | model | 0.43 % | 0.40 % | 0.44 % | within 3 % |
-| HD3, 500 mVpp at 250 MHz (stretch) | model | -114.3 dBc | -111.0 dBc | -110.9 dBc | at most -50 dBc |
+| HD3, 500 mVpp at 250 MHz (stretch) | model | -114.3 dBc | -110.8 dBc | -110.5 dBc | at most -50 dBc |
 
 The peak to 264 MHz is read from the ac bench's response of the same run
 and lies outside the ripple row. At ss section 3 sits 2.8 % below its
@@ -205,8 +207,8 @@ crossings of 1.71 and 1.89 V with -40 and 85 C, and runs codes 0, 9, 25
 and 31 at 27 C and 1.8 V. None of these eight points enters a fit. The
 sign-off runs the transistors at the same points, and the model_agreement
 row holds the worst error. The model reads within 0.43 % of the transistors
-at tt, 0.40 % at ss and 0.44 % at ff (model bench on 764db01 at tt and ff
-and on 09c3982 at ss, the cells of this tree). The chip-level bench
+at tt, 0.40 % at ss and 0.44 % at ff (CI run on 237c6ea, the cells of this
+tree). The chip-level bench
 model/pomelo_chip_tb.sv runs the model on a PTAT reference that follows its
 temperature input, and holds code 17 within 0.23 to 0.32 % of the
 transistors at the four crossings at tt.
