@@ -30,7 +30,7 @@ xcascoded d pcas middled vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.60 as
 * feedback device
 * M2 is an nfet to vss, so d sits one Vgs above vss and M1 gains headroom
 * as the input common mode falls at the fast corner and rises at the slow one.
-xfeedback o gate vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=4 ad=9.60 as=9.60 pd=27.20 ps=27.20 $ shortest channel: its lower Vdsat keeps Q at ff, where o sits lowest, and its gate stays near a sixth of C1; 0.8 um drain strips carry 0.54 mA each
+xfeedback o gate vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=4 ad=9.60 as=9.60 pd=27.20 ps=27.20 $ shortest channel: its lower Vdsat keeps Q at ff, where o sits lowest, and its gate stays near a sixth of C1; 0.8 um drain strips carry about 0.52 mA each
 
 * output current source, 40 units
 xswitcho railoutput pd vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=116.00 as=116.00 pd=800.58 ps=800.58 $ header of the 40 output units, drop under 10 mV
@@ -80,7 +80,7 @@ xc1_1 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C1 4 units, 0.23 pF, the mo
 xc1_2 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc1_3 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc1_4 d vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc2_1 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C2 94 units, 5.5 pF, so that f3 keeps its code against f1 and f2 (17 at tt, 28 at ss) with Q 6.1 to 6.6 over the corners
+xc2_1 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ C2 94 units, 5.5 pF, so that f3 trims to the codes of f1 and f2 (17 at tt; 28 at ss alone, 27 in the filter) with Q 6.1 to 6.6 over the corners
 xc2_2 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_3 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xc2_4 o vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4

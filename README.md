@@ -128,7 +128,7 @@ The picture is written by `make layout` with the GDS and copied here.
 | section 1's follower header left out | `tests/faults/sect1_header_left_out.patch` | row powerdown_current |
 | section 2's C1 and C2 exchanged | `tests/faults/sect2_capacitors_exchanged.patch` | row ripple |
 | one M2 block of each half on the other half's gate line | `tests/faults/sect3_crossed_gate.patch` | LVS of section 3 |
-| half p's C1 line on a 45 um detour of metal 4 (LVS clean) | `tests/faults/sect3_c1_detour.patch` | row conversion of section 3 (40.7 dB) |
+| half p's C1 line on a 45 um detour of metal 4 (LVS clean) | `tests/faults/sect3_c1_detour.patch` | row conversion of section 3 (40.7 dB at ss, signoff run on 891bd23) |
 
 ## Use
 

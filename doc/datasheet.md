@@ -244,9 +244,9 @@ fail.
 | fault | patch | caught by |
 |---|---|---|
 | section 1's follower header left out | tests/faults/sect1_header_left_out.patch | power-down current row |
-| section 2's C1 and C2 exchanged | tests/faults/sect2_capacitors_exchanged.patch | ripple row (Q2 falls to 0.88, the search rails at code 31) |
+| section 2's C1 and C2 exchanged | tests/faults/sect2_capacitors_exchanged.patch | ripple row |
 | one M2 block of each half of section 3 on the other half's gate line | tests/faults/sect3_crossed_gate.patch | LVS of section 3 |
-| half p's C1 line in section 3 on a 45 um detour of metal 4, LVS clean | tests/faults/sect3_c1_detour.patch | conversion row of section 3 (40.7 dB) |
+| half p's C1 line in section 3 on a 45 um detour of metal 4, LVS clean | tests/faults/sect3_c1_detour.patch | conversion row of section 3 (40.7 dB at ss, signoff run on 891bd23) |
 
 ## Not met
 
