@@ -10,9 +10,8 @@ vpd pd_drive 0 0
 * until its loop is measured.
 vloop_reference loop_reference_supply 0 1.8
 bloop_reference loop_reference_supply loop_iref i = 50u*(temper + 273.15)/300.15
-rloop_reference loop_reference_supply loop_iref 1meg
 cloop_reference loop_reference_supply loop_iref 0.5p
-xloop_bias vdd 0 loop_iref code4 code3 code2 code1 code0 pd loop_nbias loop_ncas loop_pbias loop_pcas loop_nbias1 loop_pbias1 loop_pd_n core_drive core_sense pomelo_bias_open
+xloop_bias vdd 0 loop_iref code4 code3 code2 code1 code0 pd loop_nbias loop_ncas loop_pbias loop_pcas loop_nbias1 loop_pbias1 loop_ncaslow loop_pd_n core_drive core_sense pomelo_bias_open
 
 * CTAT core of the copy broken between its drive and its amplifier gate
 vloop_core core_sense core_drive dc 0 ac 0
@@ -27,8 +26,8 @@ vloop_s1 s1_cross_b s1_xa dc 0 ac 0
 iloop_s1 0 s1_cross_b dc 0 ac 0
 
 * section 2 broken the same way
-xs2a vdd 0 s1_outp s2_xa s2_xb s2_outn loop_nbias loop_ncas loop_pbias loop_pcas pd loop_pd_n pomelo_sect2_half
-xs2b vdd 0 s1_outn s2_xb s2_cross_b s2_outp loop_nbias loop_ncas loop_pbias loop_pcas pd loop_pd_n pomelo_sect2_half
+xs2a vdd 0 s1_outp s2_xa s2_xb s2_outn loop_nbias1 loop_ncas loop_pbias1 loop_pcas loop_ncaslow pd loop_pd_n pomelo_sect2_half
+xs2b vdd 0 s1_outn s2_xb s2_cross_b s2_outp loop_nbias1 loop_ncas loop_pbias1 loop_pcas loop_ncaslow pd loop_pd_n pomelo_sect2_half
 vloop_s2 s2_cross_b s2_xa dc 0 ac 0
 iloop_s2 0 s2_cross_b dc 0 ac 0
 

@@ -5,7 +5,6 @@
 vsupply vdd 0 {vdd}
 vreference reference_supply 0 1.8
 breference reference_supply iref i = 50u*(temper + 273.15)/300.15
-rreference reference_supply iref 1meg
 creference reference_supply iref 0.5p
 
 * bias with its code pins, powered up
@@ -15,7 +14,7 @@ vcode3 code3 0 0
 vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
-xbias vdd 0 iref code4 code3 code2 code1 code0 pd nbias ncas pbias pcas nbias1 pbias1 pd_n pomelo_bias
+xbias vdd 0 iref code4 code3 code2 code1 code0 pd nbias ncas pbias pcas nbias1 pbias1 ncaslow pd_n pomelo_bias
 
 * differential input through 100 ohm at the common mode section 2 delivers
 vsignal signal_difference 0 dc 0 ac 1

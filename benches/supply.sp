@@ -15,13 +15,12 @@ vbranch_pd branch_pd_drive 0 {vdd}
 rbranch_pd branch_pd_drive branch_pd 100
 vbranch_reference branch_reference_supply 0 1.8
 bbranch_reference branch_reference_supply branch_iref i = 50u*(temper + 273.15)/300.15
-rbranch_reference branch_reference_supply branch_iref 1meg
 cbranch_reference branch_reference_supply branch_iref 0.5p
 rbranch_inp input_common branch_inp 100
 rbranch_inn input_common branch_inn 100
-xbranch_bias branch_vdd_bias 0 branch_iref code4 code3 code2 code1 code0 branch_pd branch_nbias branch_ncas branch_pbias branch_pcas branch_nbias1 branch_pbias1 branch_pd_n pomelo_bias
+xbranch_bias branch_vdd_bias 0 branch_iref code4 code3 code2 code1 code0 branch_pd branch_nbias branch_ncas branch_pbias branch_pcas branch_nbias1 branch_pbias1 branch_ncaslow branch_pd_n pomelo_bias
 xbranch_sect1 branch_vdd_sect1 0 branch_inp branch_inn branch_mid1p branch_mid1n branch_nbias1 branch_ncas branch_pbias1 branch_pcas branch_pd branch_pd_n pomelo_sect1
-xbranch_sect2 branch_vdd_sect2 0 branch_mid1p branch_mid1n branch_mid2p branch_mid2n branch_nbias branch_ncas branch_pbias branch_pcas branch_pd branch_pd_n pomelo_sect2
+xbranch_sect2 branch_vdd_sect2 0 branch_mid1p branch_mid1n branch_mid2p branch_mid2n branch_nbias1 branch_ncas branch_pbias1 branch_pcas branch_ncaslow branch_pd branch_pd_n pomelo_sect2
 xbranch_sect3 branch_vdd_sect3 0 branch_mid2p branch_mid2n branch_outp branch_outn branch_dp branch_dn branch_dp branch_dn branch_nbias branch_ncas branch_pbias branch_pcas branch_pd branch_pd_n pomelo_sect3
 cbranch_loadp branch_outp 0 250f
 cbranch_loadn branch_outn 0 250f

@@ -2,13 +2,14 @@
 .subckt pomelo_lpf vdd vss vinp vinn voutp voutn iref code4 code3 code2 code1 code0 pd
 
 * bias and trim
-xbias vdd vss iref code4 code3 code2 code1 code0 pd nbias ncas pbias pcas nbias1 pbias1 pd_n pomelo_bias
+xbias vdd vss iref code4 code3 code2 code1 code0 pd nbias ncas pbias pcas nbias1 pbias1 ncaslow pd_n pomelo_bias
 
 * three sections in rising Q
-* Section 1 has its own line pair, because its follower drifts with
-* temperature and code unlike those of sections 2 and 3.
+* Sections 1 and 2 share one line pair and section 3 has the other, because
+* the folded sections' capacitors are all MIM and follow its corner, while
+* section 3's C1 is largely its M2 gate.
 xsect1 vdd vss vinp vinn mid1p mid1n nbias1 ncas pbias1 pcas pd pd_n pomelo_sect1
-xsect2 vdd vss mid1p mid1n mid2p mid2n nbias ncas pbias pcas pd pd_n pomelo_sect2
+xsect2 vdd vss mid1p mid1n mid2p mid2n nbias1 ncas pbias1 pcas ncaslow pd pd_n pomelo_sect2
 * Section 3 brings out each half's drain node and M2 gate, and they are
 * joined here, so that the loop bench can break its inner loop.
 xsect3 vdd vss mid2p mid2n voutp voutn sect3dp sect3dn sect3dp sect3dn nbias ncas pbias pcas pd pd_n pomelo_sect3
@@ -21,6 +22,7 @@ cwire_pbias pbias vss 20f
 cwire_nbias1 nbias1 vss 20f
 cwire_pbias1 pbias1 vss 20f
 cwire_pcas pcas vss 20f
+cwire_ncaslow ncaslow vss 20f
 cwire_pd_n pd_n vss 20f
 cwire_pd pd vss 20f
 cwire_mid1p mid1p vss 5f

@@ -1,11 +1,15 @@
 * Section 2 folded biquad
 
-.subckt pomelo_sect2_half vdd vss in x cross y nbias ncas pbias pcas pd pd_n
+.subckt pomelo_sect2_half vdd vss in x cross y nbias ncas pbias pcas ncaslow pd pd_n
 
 * input follower
 xheader top pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ drop under 10 mV at 0.3 mA
 xfollower top in x x sky130_fd_pr__nfet_01v8 w=20 l=0.2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ near M2's gm/I, so m holds within 3 % over process
-xsink x nbias vss vss sky130_fd_pr__nfet_01v8 w=116 l=0.5 nf=29 ad=33.64 as=33.64 pd=248.82 ps=248.82 $ 29 units, IBN 0.74 mA; 11 units left for M1 keep the pbias to nbias drift from swinging I1
+* The sink is cascoded on ncaslow, as its line's diode is, so its drain sits
+* at the diode's Vds however x moves with temperature, supply and process, and
+* IBN keeps its ratio to IBP.
+xsink sinkmiddle nbias vss vss sky130_fd_pr__nfet_01v8 w=528 l=0.5 nf=33 ad=153.12 as=153.12 pd=1075.14 ps=1075.14 $ 33 units of 16/0.5, IBN 0.77 mA; 12 units left for M1
+xsinkcascode x ncaslow sinkmiddle vss sky130_fd_pr__nfet_01v8 w=528 l=0.5 nf=33 ad=153.12 as=153.12 pd=1075.14 ps=1075.14 $ low density, needs under 0.12 V at 85 C
 
 * cross-coupled feedback
 * M2 runs at l=0.2 because at l=0.15 its gds is a third of gm1, carries
@@ -18,17 +22,17 @@ xfeedback x cross y y sky130_fd_pr__pfet_01v8 w=320 l=0.2 nf=32 ad=92.8 as=92.8 
 * The source has no cascode. A cascode on pcas needs about 0.35 V above y,
 * and y sits near 1.47 V at ss, 1.71 V and -40 C, where the cascode fell into
 * triode. The plain source needs only its Vdsat and the swing, and IBP moves
-* by about 10 % per volt of vdd - y instead.
-xswitch middle pd vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=52.2 as=52.2 pd=370.44 ps=370.44 $ 18 unit headers
-xsource y pbias middle vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=18 ad=52.2 as=52.2 pd=370.44 ps=370.44 $ 18 units, IBP 0.48 mA at tt
+* with vdd - y instead.
+xswitch middle pd vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.15 nf=21 ad=121.8 as=121.8 pd=852.18 ps=852.18 $ 21 unit headers
+xsource y pbias middle vdd sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=21 ad=121.8 as=121.8 pd=852.18 ps=852.18 $ 21 units of 20/0.5, IBP 0.50 mA at tt; the low Vdsat holds IBP at ss, 1.71 V
 
 * power-down clamps
 xclampy y pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on y
 xclampx x pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on x
 
 * filter capacitors
-xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=37.98 l=37.98 $ C1 2.9 pF, f2 placed against f1 and f3 in the whole filter
-xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=44.98 l=44.98 $ C2 4.0 pF, keeps Q 1.81 with C1
+xc1 x vss sky130_fd_pr__cap_mim_m3_1 w=35.29 l=35.29 $ C1 2.5 pF, f2 placed against f1 and f3 in the whole filter
+xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=41.57 l=41.57 $ C2 3.5 pF, keeps Q 1.81 with C1
 
 * estimated wire load
 * The follower's isolated p-well is taken as 14 um by 6 um over deep n-well
@@ -38,10 +42,11 @@ cwirex x vss 10f
 cwirey y vss 10f
 cwiretop top vss 2f
 cwiremiddle middle vss 5f
+cwiresinkmiddle sinkmiddle vss 5f
 .ends pomelo_sect2_half
 
-.subckt pomelo_sect2 vdd vss inp inn outp outn nbias ncas pbias pcas pd pd_n
+.subckt pomelo_sect2 vdd vss inp inn outp outn nbias ncas pbias pcas ncaslow pd pd_n
 * y of each half follows the other half's input, so the half on inn drives outp.
-xhalfp vdd vss inp xp xn outn nbias ncas pbias pcas pd pd_n pomelo_sect2_half
-xhalfn vdd vss inn xn xp outp nbias ncas pbias pcas pd pd_n pomelo_sect2_half
+xhalfp vdd vss inp xp xn outn nbias ncas pbias pcas ncaslow pd pd_n pomelo_sect2_half
+xhalfn vdd vss inn xn xp outp nbias ncas pbias pcas ncaslow pd pd_n pomelo_sect2_half
 .ends pomelo_sect2

@@ -4,7 +4,7 @@
 set -u
 config=crossings/pomelo_crossings.toml
 corners="slow_cold fast_hot_low slow_low_cap fast_high_cap"
-benches="trim loop wake"
+benches="trim ac loop wake"
 signoff_command=${SIGNOFF:-signoff}
 
 # Run each corner's benches in its own folder, corners in parallel

@@ -17,7 +17,6 @@ vmode selector 0 1
 
 * bench reference, PTAT 50 uA with 1 Mohm and 0.5 pF from its supply
 breference refsupply iref i = 50u*(temper + 273.15)/300.15
-rreference refsupply iref 1meg
 creference refsupply iref 0.5p
 
 * code 16 and power-down low through 100 ohm
@@ -34,7 +33,7 @@ rcode0 drive0 code0 100
 vpd drivepd 0 0
 rpd drivepd pd 100
 
-xbias vdd 0 iref code4 code3 code2 code1 code0 pd nbias ncas pbias pcas nbias1 pbias1 pd_n pomelo_bias
+xbias vdd 0 iref code4 code3 code2 code1 code0 pd nbias ncas pbias pcas nbias1 pbias1 ncaslow pd_n pomelo_bias
 
 * load slots, each one section unit
 * A slot at or above the count has its gate off, so the counts can move

@@ -12,7 +12,6 @@ vrefsupply refsupply 0 1.8
 
 * bench reference, PTAT 50 uA with 1 Mohm and 0.5 pF from its supply
 breference refsupply iref i = 50u*(temper + 273.15)/300.15
-rreference refsupply iref 1meg
 creference refsupply iref 0.5p
 
 * code 16 and power-down release at 200 ns, through 100 ohm
@@ -29,7 +28,7 @@ rcode0 drive0 code0 100
 vpd drivepd 0 pulse({supply} 0 200n 100p 100p 1 2)
 rpd drivepd pd 100
 
-xbias vdd 0 iref code4 code3 code2 code1 code0 pd nbias ncas pbias pcas nbias1 pbias1 pd_n pomelo_bias
+xbias vdd 0 iref code4 code3 code2 code1 code0 pd nbias ncas pbias pcas nbias1 pbias1 ncaslow pd_n pomelo_bias
 
 * section copies, drains at 0.9 V
 * nbias feeds 110 cascoded n units, nbias1 40 plain n units

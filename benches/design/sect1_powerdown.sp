@@ -30,7 +30,7 @@ rinn sourcen inn 100
 
 * both folded sections and an estimate of section 3's input
 xsect1 vdd1 0 inp inn midp midn nbias1 ncas pbias1 pcas pd pd_n pomelo_sect1
-xsect2 vdd2 0 midp midn outp outn nbias2 ncas pbias2 pcas pd pd_n pomelo_sect2
+xsect2 vdd2 0 midp midn outp outn nbias2 ncas pbias2 pcas ncaslow pd pd_n pomelo_sect2
 cloadp outp 0 60f
 cloadn outn 0 60f
 

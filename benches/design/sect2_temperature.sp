@@ -35,6 +35,8 @@ bpbias1 pbias1 0 i = {unit1}*((temper + 273.15)/300.15)^{k1p}
 xpswitch1 prail1 pd vbias vbias sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpreference1 pmiddle1 pbias1 prail1 vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpcascode1 pbias1 pcas pmiddle1 vbias sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* section 2 sink cascode level, a stand-in near the bias block's 0.8 V
+vncaslow ncaslow 0 0.8
 bnbias2 vbias nbias2 i = {unit2}*((temper + 273.15)/300.15)^{k2n}
 xnreference2 nmiddle2 nbias2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncascode2 nbias2 ncas nmiddle2 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -51,7 +53,7 @@ rinn sourcen inn 100
 
 * both folded sections and an estimate of section 3's input
 xsect1 vdd1 0 inp inn midp midn nbias1 ncas pbias1 pcas pd pd_n pomelo_sect1
-xsect2 vdd2 0 midp midn outp outn nbias2 ncas pbias2 pcas pd pd_n pomelo_sect2
+xsect2 vdd2 0 midp midn outp outn nbias2 ncas pbias2 pcas ncaslow pd pd_n pomelo_sect2
 cloadp outp 0 60f
 cloadn outn 0 60f
 

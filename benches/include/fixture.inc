@@ -4,9 +4,10 @@
 vsupply vdd 0 {vdd}
 
 * PTAT bench reference from its own supply
+* The source has no shunt resistor, so the pin receives exactly its PTAT
+* current at every operating point.
 vreference reference_supply 0 1.8
 breference reference_supply iref i = 50u*(temper + 273.15)/300.15
-rreference reference_supply iref 1meg
 creference reference_supply iref 0.5p
 
 * differential input at 0.9 V common mode through 100 ohm

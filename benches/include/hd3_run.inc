@@ -3,8 +3,8 @@
 * transient with the deck's tone and prints the harmonic, each section's
 * share of it and the headroom of every signal-path device.
 
-save v(voutp) v(voutn) v(xdut.mid1p) v(xdut.mid1n) v(xdut.mid2p) v(xdut.mid2n) v(xdut.xsect1.xp) v(xdut.xsect1.xn) v(xdut.xsect1.xhalfp.rail) v(xdut.xsect1.xhalfn.rail) v(xdut.xsect1.xhalfp.top) v(xdut.xsect1.xhalfn.top) v(xdut.xsect2.xp) v(xdut.xsect2.xn) v(xdut.xsect2.xhalfp.middle) v(xdut.xsect2.xhalfn.middle) v(xdut.xsect2.xhalfp.top) v(xdut.xsect2.xhalfn.top) v(xdut.sect3dp) v(xdut.sect3dn) v(xdut.xsect3.xhalfp_middleo) v(xdut.xsect3.xhalfn_middleo) v(xdut.xsect3.xhalfp_railoutput) v(xdut.xsect3.xhalfn_railoutput)
-save @m.xdut.xsect1.xhalfp.xsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect1.xhalfn.xsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect1.xhalfp.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsect1.xhalfn.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsect1.xhalfp.xfollower.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect1.xhalfn.xfollower.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect1.xhalfp.xfeedback.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsect1.xhalfn.xfeedback.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsect2.xhalfp.xsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect2.xhalfn.xsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect2.xhalfp.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsect2.xhalfn.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsect2.xhalfp.xfollower.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect2.xhalfn.xfollower.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect2.xhalfp.xfeedback.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsect2.xhalfn.xfeedback.msky130_fd_pr__pfet_01v8[vdsat] @m.xobserve_m1p.msky130_fd_pr__nfet_01v8[vdsat] @m.xobserve_m1n.msky130_fd_pr__nfet_01v8[vdsat] @m.xobserve_m2p.msky130_fd_pr__nfet_01v8[vdsat] @m.xobserve_m2n.msky130_fd_pr__nfet_01v8[vdsat] @m.xobserve_sourcep.msky130_fd_pr__pfet_01v8[vdsat] @m.xobserve_sourcen.msky130_fd_pr__pfet_01v8[vdsat] @m.xobserve_cascodep.msky130_fd_pr__pfet_01v8[vdsat] @m.xobserve_cascoden.msky130_fd_pr__pfet_01v8[vdsat]
+save v(voutp) v(voutn) v(xdut.mid1p) v(xdut.mid1n) v(xdut.mid2p) v(xdut.mid2n) v(xdut.xsect1.xp) v(xdut.xsect1.xn) v(xdut.xsect1.xhalfp.rail) v(xdut.xsect1.xhalfn.rail) v(xdut.xsect1.xhalfp.top) v(xdut.xsect1.xhalfn.top) v(xdut.xsect2.xp) v(xdut.xsect2.xn) v(xdut.xsect2.xhalfp.sinkmiddle) v(xdut.xsect2.xhalfn.sinkmiddle) v(xdut.xsect2.xhalfp.middle) v(xdut.xsect2.xhalfn.middle) v(xdut.xsect2.xhalfp.top) v(xdut.xsect2.xhalfn.top) v(xdut.sect3dp) v(xdut.sect3dn) v(xdut.xsect3.xhalfp_middleo) v(xdut.xsect3.xhalfn_middleo) v(xdut.xsect3.xhalfp_railoutput) v(xdut.xsect3.xhalfn_railoutput)
+save @m.xdut.xsect1.xhalfp.xsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect1.xhalfn.xsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect1.xhalfp.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsect1.xhalfn.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsect1.xhalfp.xfollower.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect1.xhalfn.xfollower.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect1.xhalfp.xfeedback.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsect1.xhalfn.xfeedback.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsect2.xhalfp.xsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect2.xhalfn.xsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect2.xhalfp.xsinkcascode.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect2.xhalfn.xsinkcascode.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect2.xhalfp.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsect2.xhalfn.xsource.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsect2.xhalfp.xfollower.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect2.xhalfn.xfollower.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsect2.xhalfp.xfeedback.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsect2.xhalfn.xfeedback.msky130_fd_pr__pfet_01v8[vdsat] @m.xobserve_m1p.msky130_fd_pr__nfet_01v8[vdsat] @m.xobserve_m1n.msky130_fd_pr__nfet_01v8[vdsat] @m.xobserve_m2p.msky130_fd_pr__nfet_01v8[vdsat] @m.xobserve_m2n.msky130_fd_pr__nfet_01v8[vdsat] @m.xobserve_sourcep.msky130_fd_pr__pfet_01v8[vdsat] @m.xobserve_sourcen.msky130_fd_pr__pfet_01v8[vdsat] @m.xobserve_cascodep.msky130_fd_pr__pfet_01v8[vdsat] @m.xobserve_cascoden.msky130_fd_pr__pfet_01v8[vdsat]
 tran 10p 150n 50n 10p
 
 * smallest drain-to-source voltages from node voltages
@@ -59,10 +59,14 @@ let smaller_first = vecmin(v(xdut.mid1n) - v(xdut.xsect1.xp) - abs(@m.xdut.xsect
 let smaller_second = vecmin(v(xdut.mid1p) - v(xdut.xsect1.xn) - abs(@m.xdut.xsect1.xhalfn.xfeedback.msky130_fd_pr__pfet_01v8[vdsat]))
 .include benches/include/keep_smaller.inc
 set sect1_m2_margin = $&smaller
-let smaller_first = vecmin(v(xdut.xsect2.xp) - abs(@m.xdut.xsect2.xhalfp.xsink.msky130_fd_pr__nfet_01v8[vdsat]))
-let smaller_second = vecmin(v(xdut.xsect2.xn) - abs(@m.xdut.xsect2.xhalfn.xsink.msky130_fd_pr__nfet_01v8[vdsat]))
+let smaller_first = vecmin(v(xdut.xsect2.xhalfp.sinkmiddle) - abs(@m.xdut.xsect2.xhalfp.xsink.msky130_fd_pr__nfet_01v8[vdsat]))
+let smaller_second = vecmin(v(xdut.xsect2.xhalfn.sinkmiddle) - abs(@m.xdut.xsect2.xhalfn.xsink.msky130_fd_pr__nfet_01v8[vdsat]))
 .include benches/include/keep_smaller.inc
 set sect2_sink_margin = $&smaller
+let smaller_first = vecmin(v(xdut.xsect2.xp) - v(xdut.xsect2.xhalfp.sinkmiddle) - abs(@m.xdut.xsect2.xhalfp.xsinkcascode.msky130_fd_pr__nfet_01v8[vdsat]))
+let smaller_second = vecmin(v(xdut.xsect2.xn) - v(xdut.xsect2.xhalfn.sinkmiddle) - abs(@m.xdut.xsect2.xhalfn.xsinkcascode.msky130_fd_pr__nfet_01v8[vdsat]))
+.include benches/include/keep_smaller.inc
+set sect2_sink_cascode_margin = $&smaller
 let smaller_first = vecmin(v(xdut.xsect2.xhalfp.middle) - v(xdut.mid2n) - abs(@m.xdut.xsect2.xhalfp.xsource.msky130_fd_pr__pfet_01v8[vdsat]))
 let smaller_second = vecmin(v(xdut.xsect2.xhalfn.middle) - v(xdut.mid2p) - abs(@m.xdut.xsect2.xhalfn.xsource.msky130_fd_pr__pfet_01v8[vdsat]))
 .include benches/include/keep_smaller.inc
@@ -152,6 +156,7 @@ echo "sect1_source_margin_v = $sect1_source_margin"
 echo "sect1_m1_margin_v = $sect1_m1_margin"
 echo "sect1_m2_margin_v = $sect1_m2_margin"
 echo "sect2_sink_margin_v = $sect2_sink_margin"
+echo "sect2_sink_cascode_margin_v = $sect2_sink_cascode_margin"
 echo "sect2_source_margin_v = $sect2_source_margin"
 echo "sect2_m1_margin_v = $sect2_m1_margin"
 echo "sect2_m2_margin_v = $sect2_m2_margin"

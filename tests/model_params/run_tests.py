@@ -137,8 +137,9 @@ def test_units():
         netlist = handle.read()
     section1 = model_params.count_units(netlist, model_params.UNIT_PREFIXES[1])
     section2 = model_params.count_units(netlist, model_params.UNIT_PREFIXES[2])
-    check("units on section 1's lines", section1 == 22, f"{section1}")
-    check("units on the lines of sections 2 and 3", section2 == 18, f"{section2}")
+    section3 = model_params.count_units(netlist, model_params.UNIT_PREFIXES[3])
+    check("units on the lines of sections 1 and 2", section1 == 22 and section2 == 22, f"{section1}, {section2}")
+    check("units on section 3's lines", section3 == 18, f"{section3}")
     undefined = netlist.replace(".subckt pomelo_bias_dac2 ", ".subckt pomelo_bias_pair ")
     refused("units under an undefined group", lambda: model_params.count_units(undefined, model_params.UNIT_PREFIXES[1]),
             model_params.ParameterError)
