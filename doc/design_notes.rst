@@ -2271,3 +2271,184 @@ typical test's trim moved a code          the smooth code law put the drop at co
 Verilator read $isunknown of 1'bx as true Verilator is two-state                    four-state cases detected by driving the
                                                                                     code pins, and run in Icarus only
 ========================================= ========================================= =========================================
+
+Held code at the supply and temperature crossings
+-------------------------------------------------
+
+The ripple row is taken at -40, 27 and 85 C and at 1.71 and 1.89 V at each
+process, with the code found at 27 C and 1.8 V held. The bench reference
+now delivers exactly 50 uA x T/300.15 K at the pin. Its former 1 Mohm shunt
+from the 1.8 V reference supply added about 1.1 uA at 27 C (the pin sits
+near 0.70 V at tt), so every search landed one code low; figures earlier in
+these notes were taken with that reference.
+
+The fault
+~~~~~~~~~
+
+The cells of c71cdb1 with the exact reference (``signoff sim`` of the ac
+bench at the eighteen conditions, section 3 extracted) trim to codes 18, 28
+and 10 at tt, ss and ff and miss the row at five conditions:
+
+=========== ====== ============== ============== ==============
+process     code   -40 C          27 C           85 C
+=========== ====== ============== ============== ==============
+tt          18     0.77 / 0.67    0.86 / 0.85    0.65 / 0.60
+ss          28     0.75 / 0.84    1.24 / 1.07    2.30 / 2.02
+ff          10     1.55 / 1.50    1.68 / 1.64    1.17 / 1.15
+=========== ====== ============== ============== ==============
+
+Each entry is the ripple in dB at 1.71 / 1.89 V. The 10 MHz gain fell to
+-7.92 dB at ss, 85 C, 1.71 V.
+
+Causes
+~~~~~~
+
+Operating points of the whole filter at each condition with the code held
+(a copy of the cells run by hand with device reads, not in the tree) show
+four causes:
+
+- Section 1's sink sat in triode. x sat at 0.12 to 0.25 V, and its
+  conductance reached gm1/1.6 at ss, 85 C, where the 10 MHz gain of section
+  1 alone fell to -6.3 dB. A loss term at x raises the section's effective
+  f0 and it does so by a different amount at each process, so section 1 ran
+  5 % fast at ss and hot. Section 1's M2 at l=0.15 added a gm/gds of 5.4 at
+  ff against 11 at ss.
+- Section 1's follower (20/0.15 at about 160 uA) sat in weak inversion at
+  ff and in moderate inversion at ss: its gm/I fell by 1.64 times from -40
+  to 85 C at ff and by 1.38 times at ss. f1 against f3 moved by -8 % over
+  temperature at ff and by +5.5 % at ss, a drift that one line slope cannot
+  cancel.
+- Section 2 followed the code faster than section 3 (2.0 against 1.6 % of
+  f0 a code at tt), and it shared section 3's line. The slow corner trims 11
+  codes above tt and the fast corner 8 below, so f2 against f3 spread 13 %
+  over process.
+- Section 2's sink drain sat at x (0.44 V at -40 C, 0.36 V at 85 C) while its
+  line's diode sat under its cascode (0.25 to 0.39 V), so IBN against IBP
+  moved about 10 % over temperature and m, and with it Q2, 15 %.
+
+The change
+~~~~~~~~~~
+
+================================ ==============================================
+part                             change
+================================ ==============================================
+bias lines                       sections 1 and 2 share nbias1 and pbias1 (36
+                                 fixed DAC units, 24 PTAT and 6 CTAT shares, an
+                                 eight-unit diode of the 16/0.5 sink unit);
+                                 section 3 has nbias and pbias alone, with
+                                 six 4/1 diode units and 4/1 fold sinks
+ncaslow                          a new level from 32 PTAT units on its own rail
+                                 holds the drains of nbias1's diode, its folds
+                                 and section 2's sinks at one Vds, about 0.1 V
+section 1                        follower 80/0.15 in weak inversion at every
+                                 corner, sink units 16/0.5, source units 20/0.5,
+                                 C1 5.8 pF and C2 4.7 pF; M2 stays 30/0.15
+section 2                        sink of 33 units of 16/0.5 cascoded on ncaslow,
+                                 21 source units of 20/0.5, C1 2.5 pF and
+                                 C2 3.5 pF
+section 3                        unchanged, drawn and extracted as before
+================================ ==============================================
+
+Whole filter (``signoff sim`` on the cells of 0a475ae: trim, ac, tone, hd3,
+wake, supply, loop, noise and model at tt, ss and ff, section 3 extracted).
+Codes are 15, 27 and 7. Ripple in dB at 1.71 / 1.89 V with the code held:
+
+=========== ====== ============== ============== ==============
+process     code   -40 C          27 C           85 C
+=========== ====== ============== ============== ==============
+tt          15     0.70 / 0.67    0.86 / 0.67    0.84 / 0.66
+ss          27     0.77 / 0.78    0.77 / 0.70    0.94 / 0.93
+ff          7      0.98 / 1.21    0.77 / 0.60    0.93 / 0.72
+=========== ====== ============== ============== ==============
+
+=========================== ============ ============ ============
+figure                      tt           ss           ff
+=========================== ============ ============ ============
+bandwidth at the crossings  256.4-267.1  256.7-265.8  260.5-269.9
+passband gain at 10 MHz     -3.82 dB     -3.21 dB     -4.95 dB
+peak to 264 MHz             0.61 dB      0.51 dB      1.10 dB
+f1 / Q1                     98.1 / 0.681 95.4 / 0.696 103.1 / 0.654
+f2 / Q2                     195.9 / 1.78 193.3 / 1.82 201.5 / 1.68
+f3 / Q3                     256.1 / 6.52 250.1 / 6.11 260.9 / 6.46
+HD3, 80 MHz                 -29.9 dBc    -30.5 dBc    -35.1 dBc
+share of section 1          -34.8 dBc    -31.4 dBc    -36.7 dBc
+share of section 2          -36.3 dBc    -37.3 dBc    -48.0 dBc
+share of section 3          -52.7 dBc    -39.2 dBc    -59.5 dBc
+wake                        118.3 ns     128.2 ns     112.3 ns
+supply current              5.69 mA
+ring margin, smaller        5.79 dB      5.60 dB      6.07 dB
+section 3 inner margin      8.70 deg     9.41 deg     8.74 deg
+input noise (estimate)      954.8 uV
+model error, worst point    0.46 %       0.51 %       0.52 %
+=========================== ============ ============ ============
+
+The peak to 264 MHz reaches 2.18 dB at ff, -40 C, 1.71 V, where f1 runs
+5 % fast against f3. Section 1's m is 0.57 at tt, so it is stable
+unconditionally, and section 2's is 1.93. Over the 30 fixed-seed
+mismatch samples at tt, each trimmed on its own, the ripple reads 0.58 to
+1.42 dB (``signoff sim`` ac, tt, 30 samples, on 0a475ae). Sample 10
+alone passes 1 dB: f1 and f2 both sit 4 to 6 % low against f3 and Q2 high,
+which is the signature of the shared p fold (IBP against IBN lifted into
+both sections' I1). A second set of 30 samples with seed 2 (``signoff
+sim`` ac, tt, ``--seed 2``, on 0a475ae) reads 0.62 to 1.12 dB.
+
+``make crossings`` on the cells of 0a475ae (section 3 extracted, the trim,
+ac, loop and wake benches, 12 minutes on eight cores):
+
+============== ===== ======== ======== ============ ============ ============ ======= =======
+crossing       code  bw MHz   ripple   f1 / Q1      f2 / Q2      f3 / Q3      ring 2  wake
+============== ===== ======== ======== ============ ============ ============ ======= =======
+slow_cold      27    256.8    0.77     95.4/0.696   193.3/1.82   250.1/6.11   5.60    128.2
+fast_hot_low   7     267.0    0.93     100.8/0.659  200.5/1.64   258.6/6.44   6.23    116.4
+slow_low_cap   12    263.3    0.67     101.6/0.700  197.9/1.66   254.1/6.19   6.42    116.8
+fast_high_cap  19    265.5    0.99     96.7/0.649   195.9/1.88   260.0/6.61   5.28    119.5
+============== ===== ======== ======== ============ ============ ============ ======= =======
+
+Section 3's inner margin reads 8.6 to 9.4 degrees and the bias core's 51.3
+to 54.9 degrees there.
+
+HD3 is the price of the change. The followers and sinks that track over
+process sit at a higher gm/I, and the filter loses 1.5 to 4 dB less, so
+sections 2 and 3 see a larger signal. Against c71cdb1 (-34.9, -37.9 and
+-37.8 dBc) the row moves 5 to 7 dB further from its limit at tt and ss.
+
+Attempts on the way
+~~~~~~~~~~~~~~~~~~~
+
+Each was run on a copy of the cells at the eighteen conditions with the
+production search (ac) or at fixed codes, by hand, and the kept ones with
+``signoff sim``:
+
+- Section 1's M2 at 120/0.18 (gm/gds near 20) with the 80/0.15 follower,
+  and section 2 on nbias1 with one-unit line diodes: every crossing met
+  (1.28 dB at most) and the mismatch run 0.54 to 1.29 dB, but HD3 read
+  -25.3, -21.3 and -28.9 dBc and the wake 142 ns at ss. Not kept.
+- Section 1 dense again (follower 20/0.15, M2 30/0.15 or 45/0.18) on the
+  new lines: HD3 -33.1 and -36.4 dBc at tt and ss, but f1 against f3 moved
+  +9.5 % at ss and -9.3 % at ff over temperature, and the ripple reached
+  2.1 dB at ff, -40 C. Not kept.
+- Section 2 with a 10/0.2 follower and a 480/0.2 M2 (m near 3): Q2 spread
+  from 1.64 at ff to 2.03 at ss. Not kept.
+- Separate p folds for sections 1 and 2, twelve nbias1 diode units, or
+  twelve nbias fold units: the spread of f1 against f3 over mismatch stayed
+  at 1.5 to 1.6 % (sigma). Not kept.
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+================================= ======================================== ==========================================
+failure                           cause                                    fix
+================================= ======================================== ==========================================
+ripple 2.35 dB over mismatch      sections 1 and 2 moved to nbias1 as one  eight nbias1 diode units, shares doubled,
+(3 of 30 over)                    block against section 3's line, each     nbias diode and folds of long 4/1 units
+                                  line from a one-unit diode               (1.42 dB at most)
+HD3 -21.3 dBc at ss               M2 of section 1 at 120/0.18 and the      M2 back to 30/0.15 (-30.5 dBc)
+                                  follower at 80 um both at high gm/I
+wake 142 ns at ss                 ncaslow from 10 uA on the ncas rail,     40 uA on a rail of its own, 4/1 units
+                                  nbias diode of slow 4/2 units            (128 ns)
+model fit of section 2 2.07 % at  section 2's smaller capacitors (2.2 and  33 sink and 21 source units, C1 2.5 and
+ff, -40 C, code 28                3.2 pF) let section 3's input load show  C2 3.5 pF (1.97 %); a 0.15 um sink
+                                                                           cascode left it at 2.00 %
+slow corner trimmed to code 29    section 3's line lost current with the   nbias mix of 2.75 units
+                                  long diode units
+================================= ======================================== ==========================================

@@ -268,6 +268,11 @@ Findings on the drawn filter and the model
      - medium
      - signal wake fitted from the tone settling
      - open, model revision
+   * - R45
+     - Held-code ripple misses at the crossings (2.30 dB at ss, 85 C, 1.71 V).
+     - high
+     - sections 1 and 2 share one line pair; section 2's sink cascoded on ncaslow
+     - fixed: row ripple at eighteen conditions a corner, 1.21 dB at most
 
 Cases of the second reading
 ---------------------------

@@ -38,12 +38,13 @@ foreach celsius -40 27 85
       let iothree = @m.xdut.xsect3.xhalfp.xsourceo.msky130_fd_pr__pfet_01v8[id]*1e6
       echo "line temp $celsius code $code supply $volts ibn1 $&ibn1 ibp1 $&ibp1 i1one $&ione ibn2 $&ibn2 ibp2 $&ibp2 i1two $&itwo idthree $&idthree iothree $&iothree"
 
-      * read the drain level of each p copy and of its fold diode
+      * read the drain level of each p copy and of the fold diodes
+      * pbias1 folds for sections 1 and 2, pbias for section 3.
       let sdone = @m.xdut.xsect1.xhalfp.xsource.msky130_fd_pr__pfet_01v8[vds]
       let sdtwo = @m.xdut.xsect2.xhalfp.xsource.msky130_fd_pr__pfet_01v8[vds]
-      let foldone = @m.xdut.xbias.xopen.xpbias1fold.x0.x0.xsource.msky130_fd_pr__pfet_01v8[vds]
-      let foldtwo = @m.xdut.xbias.xopen.xpbiasfold.x0.x0.xsource.msky130_fd_pr__pfet_01v8[vds]
-      echo "level temp $celsius code $code supply $volts y1 $&v(xdut.mid1n) y2 $&v(xdut.mid2n) pcas $&v(xdut.pcas) vsd1 $&sdone fold1 $&foldone vsd2 $&sdtwo fold2 $&foldtwo"
+      let foldshared = @m.xdut.xbias.xopen.xpbias1fold.x0.x0.xsource.msky130_fd_pr__pfet_01v8[vds]
+      let foldthree = @m.xdut.xbias.xopen.xpbiasfold.x0.x0.xsource.msky130_fd_pr__pfet_01v8[vds]
+      echo "level temp $celsius code $code supply $volts y1 $&v(xdut.mid1n) y2 $&v(xdut.mid2n) pcas $&v(xdut.pcas) vsd1 $&sdone vsd2 $&sdtwo foldshared $&foldshared foldthree $&foldthree"
 
       * keep the low-supply reading and print the move at the high supply
       if $volts = 1.71

@@ -7,7 +7,7 @@ source-follower biquads run in rising Q and approximate a 0.5 dB-ripple
 Chebyshev type-I response. A bias block mirrors a PTAT reference current
 through a 5-bit current DAC, so one code, trimmed once on the tester, holds
 the -3 dB bandwidth within 8 % of 264 MHz over supply and temperature. The
-filter needs no tuning loop, and it is usable within 106 ns of the release
+filter needs no tuning loop, and it is usable within 129 ns of the release
 of power-down at every corner (wake row of the results below).
 
 ## Block diagram
@@ -18,7 +18,7 @@ of power-down at every corner (wake row of the results below).
            +----+--------+--------+----+
            |          pomelo_bias       |
            +---+------------+-------+---+
-               | nbias1, pbias1 (section 1), nbias, pbias, ncas, pcas, pd_n
+               | nbias1, pbias1 (sections 1 and 2), nbias, pbias, ncas, ncaslow, pcas, pd_n
  vinp  +-------------+   +-------------+   +-------------+  voutp
  ------| pomelo_sect1|---| pomelo_sect2|---| pomelo_sect3|-------
  vinn  | 100.5 MHz   |   | 194.8 MHz   |   | 256.5 MHz   |  voutn
@@ -29,12 +29,16 @@ of power-down at every corner (wake row of the results below).
 Sections 1 and 2 are folded composite source followers, each held clear of
 its oscillation bound m < n/(n-1). Section 3 is the high-Q cell: an
 inverting stage closes a negative loop around its follower, so its Q is
-sqrt(gm2 C2 / gm1 C1) with no positive feedback. Section 1 has a bias line
-pair of its own, because its follower runs near weak inversion and drifts
-with temperature and code unlike the others. Each p line is folded from its
-own n line through copies of the section units, so the current of the
-folded followers (the difference of the n and p currents) does not move
-with the bias block's own mismatch in the n chain.
+sqrt(gm2 C2 / gm1 C1) with no positive feedback. Sections 1 and 2 share one
+bias line pair and section 3 has its own, because section 3's C1 is largely
+its M2 gate and does not follow the MIM corner, so its line must move
+differently with the code. Section 1's follower runs in weak inversion at
+every corner, and section 2's sink is cascoded on the ncaslow level, which
+holds it at the Vds of its line's diode. Each p line is folded from its own
+n line through copies of the section units, so the current of the folded
+followers (the difference of the n and p currents) does not move with the
+bias block's own mismatch in the n chain. With the code held, the sections'
+f0 follow one another over supply, temperature and process.
 
 ## Pins
 
@@ -42,7 +46,7 @@ with the bias block's own mismatch in the n chain.
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | vinp, vinn | input | differential input, 0.9 V common mode |
-| voutp, voutn | output | differential output, 0.58 V common mode at tt (model parameter run at tt on 0c448ed) |
+| voutp, voutn | output | differential output, 0.66 V common mode at tt (model parameter run at tt on 0a475ae) |
 | iref | input | 50 uA PTAT reference current at 27 C, sunk into the pin |
 | code4 to code0 | input | bandwidth code, code4 the most significant |
 | pd | input | power-down when high |
@@ -73,8 +77,9 @@ You trim each part once on the tester, at 27 C and 1.8 V:
    part lies outside the trim range.
 
 A higher code gives more bias current and a higher bandwidth. One code step
-moves the bandwidth by about 1.8 % (`make sweeps` on fde1960, tt, code 16). Hold the stored code at every supply and
-temperature; the filter tracks them on its own.
+moves the bandwidth by about 1.5 % (`make sweeps` on 0a475ae, tt, code 15).
+Hold the stored code at every supply and temperature; the filter tracks
+them on its own.
 
 ## Power-down and wake
 
@@ -85,54 +90,53 @@ CTAT core starts on its own in every run.
 
 ## Results
 
-Every transistor figure below is from `signoff run signoff/pomelo.toml` on
-commit 891bd23, whose cells are the ones in this tree, and the model
-figures are from the CI run on 237c6ea, which repeated every transistor
-figure. In these runs the bias
-block and sections 1 and 2 are simulated from their SPICE netlists and
-section 3 from the netlist that Magic extracts from its layout. Each bench
-first runs the production search at its process, 27 C and 1.8 V, then holds
-the code. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high MIM)
-and ff (1.89 V, 85 C, low MIM).
+Every transistor and model figure below is from `signoff sim
+signoff/pomelo.toml` of every bench at tt, ss and ff on commit 0a475ae,
+whose cells are the ones in this tree. In this run the bias block and
+sections 1 and 2 are simulated from their SPICE netlists and section 3 from
+the netlist that Magic extracts from its layout. Each bench first runs the
+production search at its process, 27 C and 1.8 V, then holds the code. The corners are
+tt (1.8 V, 27 C), ss (1.71 V, -40 C, high MIM) and ff (1.89 V, 85 C, low
+MIM); the bandwidth and ripple rows are also taken at -40, 27 and 85 C and
+at 1.71 and 1.89 V at each process with the code held.
 
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| trim code | transistors | 17 | 27 | 9 | 3 to 28 |
-| -3 dB bandwidth, held code, at 1.71 and 1.89 V and -40 and 85 C | transistors | 261.6 to 264.9 MHz | 259.8 to 264.0 MHz | 261.7 to 264.5 MHz | 242.88 to 285.12 MHz |
+| trim code | transistors | 15 | 27 | 7 | 3 to 28 |
+| -3 dB bandwidth, held code, at 1.71 and 1.89 V and -40 and 85 C | transistors | 256.4 to 267.1 MHz | 256.7 to 265.8 MHz | 260.5 to 269.9 MHz | 242.88 to 285.12 MHz |
 | bandwidth at the trim condition | transistors | 263.7 MHz | | | 256.08 to 271.92 MHz |
-| 528 MHz tone rejection | transistors | 56.7 dB | 57.3 dB | 56.1 dB | at least 30 dB |
-| attenuation at 528 MHz | transistors | 56.3 dB | 56.6 dB | 55.7 dB | at least 30 dB |
-| ripple, 1 to 200 MHz | transistors | 0.85 dB | 0.77 dB | 1.36 dB | at most 1.5 dB |
-| ripple over 30 mismatch samples | transistors | 0.49 to 1.40 dB | | | at most 1.5 dB |
-| passband gain at 10 MHz | transistors | -5.30 dB | -6.07 dB | -6.07 dB | at least -6.5 dB (own row) |
-| peak of the response to 264 MHz, against 10 MHz | transistors | 0.44 dB | 1.66 dB | 0.71 dB | |
-| HD3, 400 mVpp at 80 MHz | transistors | -34.9 dBc | -37.9 dBc | -37.8 dBc | at most -40 dBc |
-| wake | transistors | 92.2 ns | 106.0 ns | 88.6 ns | at most 150 ns |
-| supply current | transistors | 5.40 mA | | | at most 6 mA |
-| power-down current | transistors | | | 0.040 uA | at most 1 uA |
-| section 3 inner phase margin | transistors | 8.7 degrees | 8.8 degrees | 9.2 degrees | at least 4 degrees |
-| folded ring margin, smaller | transistors | 5.87 dB | 5.87 dB | 5.97 dB | at least 3 dB |
-| section 3 Q in the filter | transistors | 6.62 | 6.50 | 6.26 | 5.86 to 7.16 |
-| section 3 Q over the 30 mismatch samples | transistors | 6.51 to 6.65 | | | 5.86 to 7.16 |
-| bias core loop phase margin | transistors | 51.9 degrees | 54.6 degrees | 52.4 degrees | at least 45 degrees |
-| input noise, 1 to 264 MHz (stretch, estimate from .noise) | transistors | 1061 uV rms | | | at most 700 uV rms |
-| code chosen by the model's search | model | 17 | 27 | 9 | |
-| bandwidth, model against transistors, worst of eight points off the fit | model | 0.43 % | 0.40 % | 0.44 % | within 3 % |
-| HD3, 500 mVpp at 250 MHz (stretch) | model | -114.3 dBc | -110.8 dBc | -110.5 dBc | at most -50 dBc |
+| 528 MHz tone rejection | transistors | 56.9 dB | 58.5 dB | 55.1 dB | at least 30 dB |
+| attenuation at 528 MHz | transistors | 56.2 dB | 57.5 dB | 54.5 dB | at least 30 dB |
+| ripple, 1 to 200 MHz, held code at -40, 27 and 85 C and 1.71 and 1.89 V | transistors | 0.66 to 0.86 dB | 0.70 to 0.94 dB | 0.60 to 1.21 dB | at most 1.5 dB |
+| ripple over 30 mismatch samples | transistors | 0.58 to 1.42 dB (0.62 to 1.12 dB with seed 2) | | | at most 1.5 dB |
+| passband gain at 10 MHz | transistors | -3.82 dB | -3.21 dB | -4.95 dB | at least -6.5 dB (own row) |
+| peak of the response to 264 MHz, against 10 MHz | transistors | 0.61 dB | 0.51 dB | 1.10 dB | |
+| HD3, 400 mVpp at 80 MHz | transistors | -29.9 dBc | -30.5 dBc | -35.1 dBc | at most -40 dBc |
+| wake | transistors | 118.3 ns | 128.2 ns | 112.3 ns | at most 150 ns |
+| supply current | transistors | 5.69 mA | | | at most 6 mA |
+| power-down current | transistors | | | 0.068 uA | at most 1 uA |
+| section 3 inner phase margin | transistors | 8.7 degrees | 9.4 degrees | 8.7 degrees | at least 4 degrees |
+| folded ring margin, smaller | transistors | 5.79 dB | 5.60 dB | 6.07 dB | at least 3 dB |
+| section 3 Q in the filter | transistors | 6.52 | 6.11 | 6.46 | 5.86 to 7.16 |
+| section 3 Q over the 30 mismatch samples | transistors | 6.38 to 6.55 | | | 5.86 to 7.16 |
+| bias core loop phase margin | transistors | 52.1 degrees | 54.9 degrees | 52.4 degrees | at least 45 degrees |
+| input noise, 1 to 264 MHz (stretch, estimate from .noise) | transistors | 955 uV rms | | | at most 700 uV rms |
+| code chosen by the model's search | model | 15 | 27 | 7 | |
+| bandwidth, model against transistors, worst of eight points off the fit | model | 0.46 % | 0.51 % | 0.52 % | within 3 % |
+| HD3, 500 mVpp at 250 MHz (stretch) | model | -108.3 dBc | -107.9 dBc | -114.0 dBc | at most -50 dBc |
 
 The peak to 264 MHz is read from the ac bench's response of the same run
-and lies outside the ripple row. At ss section 3 sits 2.8 % below its
-planned f0 (249.2 against 256.5 MHz) while section 2 sits 0.6 % above it,
-so the response rises near the band edge.
+and lies outside the ripple row. It reaches 2.18 dB at ff, -40 C and
+1.71 V, where section 1 runs 5 % fast against section 3.
 
 Each section fitted inside the trimmed filter (ac bench, same run):
 
 | corner | f1, Q1 | f2, Q2 | f3, Q3 | gain of sections 1, 2, 3 |
 |---|---|---|---|---|
 | plan | 100.5 MHz, 0.68 | 194.8 MHz, 1.81 | 256.5 MHz, 6.51 | |
-| tt | 99.2 MHz, 0.679 | 190.9 MHz, 1.794 | 258.0 MHz, 6.62 | -4.10, -1.08, -0.16 dB |
-| ss | 98.8 MHz, 0.694 | 195.9 MHz, 1.785 | 249.2 MHz, 6.50 | -5.12, -0.80, -0.18 dB |
-| ff | 106.0 MHz, 0.651 | 183.9 MHz, 1.759 | 261.4 MHz, 6.26 | -4.50, -1.45, -0.15 dB |
+| tt | 98.1 MHz, 0.681 | 195.9 MHz, 1.776 | 256.1 MHz, 6.52 | -2.99, -0.67, -0.19 dB |
+| ss | 95.4 MHz, 0.696 | 193.3 MHz, 1.816 | 250.1 MHz, 6.11 | -2.51, -0.49, -0.24 dB |
+| ff | 103.1 MHz, 0.654 | 201.5 MHz, 1.678 | 260.9 MHz, 6.46 | -3.95, -0.86, -0.16 dB |
 
 ## Layout
 
@@ -143,18 +147,20 @@ two rows crossed between the halves, every matched row ends in a dummy
 finger, and C1 sits inside the MIM array, which a ring of dummy units
 surrounds. Every wire is sized for its current (0.79 mA/um at most on
 metal 1 and 2). The cell measures 124.5 by 293.9 um (36,594 um2). Alone it
-holds the following rows (`signoff run signoff/pomelo_sect3.toml` on
-891bd23):
+holds the following rows (`signoff run signoff/pomelo_sect3.toml` on the
+cells of 0a475ae):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| Q, trimmed on its own f0 | 6.61 | 6.26 | 6.12 | 5.86 to 7.16 |
-| Q over 30 mismatch samples | 6.55 to 6.63 | | | 5.86 to 7.16 |
-| inner phase margin | 8.5 degrees | 8.9 degrees | 9.3 degrees | at least 4 degrees |
-| differential to common-mode conversion at 256 MHz | 58.4 dB | 58.3 dB | 58.8 dB | at least 50 dB (own row) |
+| code of its own search | 15 | 27 | 8 | |
+| Q, trimmed on its own f0 | 6.63 | 6.26 | 6.08 | 5.86 to 7.16 |
+| Q over 30 mismatch samples | 6.55 to 6.64 | | | 5.86 to 7.16 |
+| inner phase margin | 8.4 degrees | 8.9 degrees | 9.4 degrees | at least 4 degrees |
+| inner phase margin over the samples | 8.4 to 8.5 degrees | | | at least 4 degrees |
+| differential to common-mode conversion at 256 MHz | 57.6 dB | 58.0 dB | 59.7 dB | at least 50 dB (own row) |
 
 The conversion holds for the drawn cell with nominal devices. Over the
-mismatch samples the devices' own mismatch takes it down to 23.4 dB.
+mismatch samples the devices' own mismatch takes it down to 22.5 dB.
 
 ## Behavioural model
 
@@ -206,18 +212,19 @@ with real tones at 27 C and 1.8 V, then holds the code at the four
 crossings of 1.71 and 1.89 V with -40 and 85 C, and runs codes 0, 9, 25
 and 31 at 27 C and 1.8 V. None of these eight points enters a fit. The
 sign-off runs the transistors at the same points, and the model_agreement
-row holds the worst error. The model reads within 0.43 % of the transistors
-at tt, 0.40 % at ss and 0.44 % at ff (CI run on 237c6ea, the cells of this
-tree). The chip-level bench
-model/pomelo_chip_tb.sv runs the model on a PTAT reference that follows its
-temperature input, and holds code 17 within 0.23 to 0.32 % of the
-transistors at the four crossings at tt.
+row holds the worst error. The model reads within 0.46 % of the transistors
+at tt, 0.51 % at ss and 0.52 % at ff (`signoff sim` on 0a475ae, the cells of
+this tree). The chip-level bench model/pomelo_chip_tb.sv runs the model on a
+PTAT reference that follows its temperature input, on that run's parameter
+file at tt (kept as tests/cases/model_params_tt_run.txt), and holds code 15
+within 0.03 to 0.46 % of the transistors at the four crossings.
 
 The model's HD3 at 250 MHz is not a transistor figure: the cubic is fitted
 at 80 MHz and referred to each section's input, so the model cannot show
 the distortion born inside section 3 at its resonance. There the model
-reads -114.3 dBc at tt while the transistors read -41.4 dBc at tt on the
-cells of a5a3b4b (`benches/design/hd3_250.sp` on c1aa5ae). Its wake is a
+reads -108.3 dBc at tt while the transistors read -40.0 dBc at tt, -42.4 dBc
+at ss and -39.1 dBc at ff (`benches/design/hd3_250.sp` on the cells of
+0a475ae, section 3 extracted). Its wake is a
 rule from the common-mode settling of the transistors, not a fit of the
 tone's settling.
 
@@ -246,18 +253,18 @@ fail.
 | section 1's follower header left out | tests/faults/sect1_header_left_out.patch | power-down current row |
 | section 2's C1 and C2 exchanged | tests/faults/sect2_capacitors_exchanged.patch | ripple row |
 | one M2 block of each half of section 3 on the other half's gate line | tests/faults/sect3_crossed_gate.patch | LVS of section 3 |
-| half p's C1 line in section 3 on a 45 um detour of metal 4, LVS clean | tests/faults/sect3_c1_detour.patch | conversion row of section 3 (40.7 dB at ss, signoff run on 891bd23) |
+| half p's C1 line in section 3 on a 45 um detour of metal 4, LVS clean | tests/faults/sect3_c1_detour.patch | conversion row of section 3 (40.0 dB at tt, signoff run on the cells of 0a475ae) |
 
 ## Not met
 
 | item | best figure | reason |
 |---|---|---|
-| HD3, 400 mVpp at 80 MHz | -34.9 dBc at tt, -37.9 dBc at ss, -37.8 dBc at ff | Section 2's own third harmonic dominates (-36.7 dBc of the output at tt). The level chain fixes the density of its M2, and at ss section 1's sink leaves saturation at the signal trough. Nine recorded attempts reach -36.2 dBc at tt at best. |
-| passband gain | -5.30 dB at 10 MHz at tt | Section 1's M2 loses gain (-4.10 dB of it). A longer M2 lifts section 2's output past section 3's input window. |
-| edge of the passband | a 1.66 dB peak at ss | Section 3 sits 2.8 % below its planned f0 at ss, and section 2's f0 moves against the others' over process. |
-| input noise (stretch) | 1061 uV rms at tt | The sinks keep their current while gm1 is set by the capacitors, so their input-referred noise is high. |
-| model HD3 at 250 MHz (stretch) | passes on the model only | The model's cubic, fitted at 80 MHz and referred to each section's input, cannot show the distortion born inside section 3 at its resonance, where the transistors read -41.4 dBc at tt (hd3_250 design bench on c1aa5ae). |
-| relative tracking of the sections | f2/f1 0.816 to 1.117 over codes 3 to 28 and -40 to 85 C (tracking bench at tt on 64b95ac) | Section 2's devices sit near weak inversion, so its f0 grows faster with the code than sections 1 and 3, more than the 1 % the ripple budget allows. |
-| supply rejection of the bias lines | section 1's line current moves up to 1.61 % from 1.71 to 1.89 V (line supply bench at tt on 64b95ac) | The nbias lines drift on their own, and section 1's sink sits at its Vdsat at ss. |
+| HD3, 400 mVpp at 80 MHz | -29.9 dBc at tt, -30.5 dBc at ss, -35.1 dBc at ff | Section 1's own third harmonic sets the row at tt and ss (-34.8 and -31.4 dBc of the output). The devices that track over process run at a higher gm/I, and the filter loses less gain, so the later sections see a larger signal. The cells before this bias plan read -34.9 dBc at tt but missed the ripple at the crossings. |
+| passband gain | -3.82 dB at 10 MHz at tt | Section 1's M2 loses gain (-2.99 dB of it). A longer M2 gave back about 1 dB and took HD3 to -21.3 dBc at ss. |
+| edge of the passband | a 2.18 dB peak at ff, -40 C, 1.71 V | Section 1 runs 5 % fast against section 3 there. |
+| input noise (stretch) | 955 uV rms at tt | The sinks keep their current while gm1 is set by the capacitors, so their input-referred noise is high. |
+| model HD3 at 250 MHz (stretch) | passes on the model only | The model's cubic, fitted at 80 MHz and referred to each section's input, cannot show the distortion born inside section 3 at its resonance, where the transistors read -40.0 dBc at tt (hd3_250 design bench on the cells of 0a475ae). |
+| relative tracking of the sections | f2/f1 0.981 to 1.005 and f3/f1 0.899 to 1.022 over codes 3 to 28 and -40 to 85 C (tracking bench at tt on the cells of 0a475ae, section 3 from its schematic) | Section 3's line moves its f0 more per code than the shared line of sections 1 and 2 (x1.57 against x1.41 from code 3 to 28). At a held code the ratios stay within 0.972 to 1.005. |
+| supply rejection of the bias lines | section 2's I1 moves up to 2.88 % and section 3's sources up to 3.93 % from 1.71 to 1.89 V (line supply bench at tt on the cells of 0a475ae) | Section 2's source and section 3's sources are not cascoded and follow vdd. |
 
 Every open item stands in `signoff/pending`, which CI prints.
