@@ -2378,9 +2378,12 @@ wake                        118.3 ns     128.2 ns     112.3 ns
 supply current              5.69 mA
 ring margin, smaller        5.79 dB      5.60 dB      6.07 dB
 section 3 inner margin      8.70 deg     9.41 deg     8.74 deg
-input noise (estimate)      954.8 uV
+input noise (estimate)      1111.7 uV
 model error, worst point    0.46 %       0.51 %       0.52 %
 =========================== ============ ============ ============
+
+The input noise is integrated on a linear grid that ends at 264 MHz
+(``signoff sim`` of the noise bench alone at tt on the same cells).
 
 The peak to 264 MHz reaches 2.18 dB at ff, -40 C, 1.71 V, where f1 runs
 5 % fast against f3. Section 1's m is 0.57 at tt, so it is stable

@@ -273,6 +273,11 @@ Findings on the drawn filter and the model
      - high
      - sections 1 and 2 share one line pair; section 2's sink cascoded on ncaslow
      - fixed: row ripple at eighteen conditions a corner, 1.21 dB at most
+   * - R46
+     - Input noise integrated only to 251.2 MHz; section 3's schematic, lacking its wiring, reads as a view to simulate.
+     - medium
+     - linear noise grid ending at 264 MHz; documents name the extracted netlist
+     - noise bench (1111.7 uV, pending); README and datasheet
 
 Cases of the second reading
 ---------------------------

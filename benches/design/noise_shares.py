@@ -23,7 +23,7 @@ work.mkdir(parents=True)
 shutil.copy(run_folder / 'cells.spice', work / 'cells.spice')
 shutil.copy('benches/design/.spiceinit', work / '.spiceinit')
 deck = (run_folder / 'run.sp').read_text()
-deck, count = re.subn(r'^(noise v\(voutp, voutn\) vsignal dec \d+ \S+ \S+)$', r'\1 1', deck, flags=re.M)
+deck, count = re.subn(r'^(noise v\(voutp, voutn\) vsignal (?:dec|lin) \d+ \S+ \S+)$', r'\1 1', deck, flags=re.M)
 if count != 1:
     sys.exit('noise_shares: the noise line of the deck was not found')
 deck = deck.replace('echo "vn_in_uv = $&vn_in_uv"',

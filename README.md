@@ -49,12 +49,14 @@ The datasheet,
 
 Every transistor and model figure below is from `signoff sim
 signoff/pomelo.toml` of every bench at tt, ss and ff on commit 0a475ae,
-whose cells are the ones in this tree. The corners are tt (1.8 V, 27 C),
-ss (1.71 V, -40 C, high MIM) and ff (1.89 V, 85 C, low MIM). Section 3 is
-simulated from the netlist that Magic extracts from its layout, and the
-bias block and sections 1 and 2 from their schematics. Each bench first
-runs the production search at its process, 27 C and 1.8 V, then holds the
-code. Rows that are not met are listed in `signoff/pending`.
+whose cells are the ones in this tree. The corners are tt (1.8 V, 27 C), ss
+(1.71 V, -40 C, high MIM) and ff (1.89 V, 85 C, low MIM). Section 3 is
+simulated from the netlist that Magic extracts from its layout, and the bias
+block and sections 1 and 2 from their schematics. Simulate section 3 from
+the netlist extracted from its layout; its schematic leaves out the wiring
+that its capacitors are sized against. Each bench first runs the production
+search at its process, 27 C and 1.8 V, then holds the code. Rows that are
+not met are listed in `signoff/pending`.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -76,9 +78,13 @@ code. Rows that are not met are listed in `signoff/pending`.
 | folded ring margin, smaller | 5.79 dB | 5.60 dB | 6.07 dB | 3 dB |
 | section 3 Q in the filter | 6.52 | 6.11 | 6.46 | 5.86 to 7.16 |
 | bias core loop phase margin | 52.1 degrees | 54.9 degrees | 52.4 degrees | 45 degrees |
-| input noise, 1 to 264 MHz (estimate from .noise, stretch) | 955 uV rms | | | 700 uV rms |
+| input noise, 1 to 264 MHz (estimate from .noise, stretch) | 1112 uV rms | | | 700 uV rms |
 | model against transistors, worst bandwidth error over eight points off the fit (model) | 0.46 % | 0.51 % | 0.52 % | 3 % |
 | HD3, 500 mVpp at 250 MHz (model, stretch) | -108.3 dBc | -107.9 dBc | -114.0 dBc | -50 dBc |
+
+The input noise is from the noise bench run alone (`signoff sim
+signoff/pomelo.toml noise --corner tt` on the same cells), integrated on a
+linear grid of 0.5 MHz steps that ends at 264 MHz.
 
 The model's 250 MHz figure is not a transistor figure: the transistors read
 -40.0, -42.4 and -39.1 dBc there (`benches/design/hd3_250.sp` on the cells

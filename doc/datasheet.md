@@ -94,8 +94,10 @@ Every transistor and model figure below is from `signoff sim
 signoff/pomelo.toml` of every bench at tt, ss and ff on commit 0a475ae,
 whose cells are the ones in this tree. In this run the bias block and
 sections 1 and 2 are simulated from their SPICE netlists and section 3 from
-the netlist that Magic extracts from its layout. Each bench first runs the
-production search at its process, 27 C and 1.8 V, then holds the code. The corners are
+the netlist that Magic extracts from its layout. Simulate section 3 from the
+netlist extracted from its layout; its schematic leaves out the wiring that
+its capacitors are sized against. Each bench first runs the production
+search at its process, 27 C and 1.8 V, then holds the code. The corners are
 tt (1.8 V, 27 C), ss (1.71 V, -40 C, high MIM) and ff (1.89 V, 85 C, low
 MIM); the bandwidth and ripple rows are also taken at -40, 27 and 85 C and
 at 1.71 and 1.89 V at each process with the code held.
@@ -120,10 +122,14 @@ at 1.71 and 1.89 V at each process with the code held.
 | section 3 Q in the filter | transistors | 6.52 | 6.11 | 6.46 | 5.86 to 7.16 |
 | section 3 Q over the 30 mismatch samples | transistors | 6.38 to 6.55 | | | 5.86 to 7.16 |
 | bias core loop phase margin | transistors | 52.1 degrees | 54.9 degrees | 52.4 degrees | at least 45 degrees |
-| input noise, 1 to 264 MHz (stretch, estimate from .noise) | transistors | 955 uV rms | | | at most 700 uV rms |
+| input noise, 1 to 264 MHz (stretch, estimate from .noise) | transistors | 1112 uV rms | | | at most 700 uV rms |
 | code chosen by the model's search | model | 15 | 27 | 7 | |
 | bandwidth, model against transistors, worst of eight points off the fit | model | 0.46 % | 0.51 % | 0.52 % | within 3 % |
 | HD3, 500 mVpp at 250 MHz (stretch) | model | -108.3 dBc | -107.9 dBc | -114.0 dBc | at most -50 dBc |
+
+The input noise is from the noise bench run alone (`signoff sim
+signoff/pomelo.toml noise --corner tt` on the same cells), integrated on a
+linear grid of 0.5 MHz steps that ends at 264 MHz.
 
 The peak to 264 MHz is read from the ac bench's response of the same run
 and lies outside the ripple row. It reaches 2.18 dB at ff, -40 C and
@@ -262,7 +268,7 @@ fail.
 | HD3, 400 mVpp at 80 MHz | -29.9 dBc at tt, -30.5 dBc at ss, -35.1 dBc at ff | Section 1's own third harmonic sets the row at tt and ss (-34.8 and -31.4 dBc of the output). The devices that track over process run at a higher gm/I, and the filter loses less gain, so the later sections see a larger signal. The cells before this bias plan read -34.9 dBc at tt but missed the ripple at the crossings. |
 | passband gain | -3.82 dB at 10 MHz at tt | Section 1's M2 loses gain (-2.99 dB of it). A longer M2 gave back about 1 dB and took HD3 to -21.3 dBc at ss. |
 | edge of the passband | a 2.18 dB peak at ff, -40 C, 1.71 V | Section 1 runs 5 % fast against section 3 there. |
-| input noise (stretch) | 955 uV rms at tt | The sinks keep their current while gm1 is set by the capacitors, so their input-referred noise is high. |
+| input noise (stretch) | 1112 uV rms at tt, integrated to 264 MHz (`signoff sim` noise at tt on the cells of 0a475ae) | The sinks keep their current while gm1 is set by the capacitors, so their input-referred noise is high. Section 2's sink gives 30.0 % of the noise power and section 3's follower 24.0 %. |
 | model HD3 at 250 MHz (stretch) | passes on the model only | The model's cubic, fitted at 80 MHz and referred to each section's input, cannot show the distortion born inside section 3 at its resonance, where the transistors read -40.0 dBc at tt (hd3_250 design bench on the cells of 0a475ae). |
 | relative tracking of the sections | f2/f1 0.981 to 1.005 and f3/f1 0.899 to 1.022 over codes 3 to 28 and -40 to 85 C (tracking bench at tt on the cells of 0a475ae, section 3 from its schematic) | Section 3's line moves its f0 more per code than the shared line of sections 1 and 2 (x1.57 against x1.41 from code 3 to 28). At a held code the ratios stay within 0.972 to 1.005. |
 | supply rejection of the bias lines | section 2's I1 moves up to 2.88 % and section 3's sources up to 3.93 % from 1.71 to 1.89 V (line supply bench at tt on the cells of 0a475ae) | Section 2's source and section 3's sources are not cascoded and follow vdd. |
