@@ -8,9 +8,7 @@ vpd pd_drive 0 0
 * The copy shares the code and pd pins with the filter, so it holds the same
 * trimmed code. Each series source is a short and each shunt source is open
 * until its loop is measured.
-vloop_reference loop_reference_supply 0 1.8
-bloop_reference loop_reference_supply loop_iref i = 50u*(temper + 273.15)/300.15
-cloop_reference loop_reference_supply loop_iref 0.5p
+xloop_reference loop_iref pomelo_bench_reference
 xloop_bias vdd 0 loop_iref code4 code3 code2 code1 code0 pd loop_nbias loop_ncas loop_pbias loop_pcas loop_nbias1 loop_pbias1 loop_ncaslow loop_pd_n core_drive core_sense pomelo_bias_open
 
 * CTAT core of the copy broken between its drive and its amplifier gate

@@ -1,11 +1,10 @@
 * Section 3 alone, trimmed, inner loop and Q
 .include cells/pomelo_bias.spice
+.include benches/include/reference.inc
 
 * supply and bench reference
 vsupply vdd 0 {vdd}
-vreference reference_supply 0 1.8
-breference reference_supply iref i = 50u*(temper + 273.15)/300.15
-creference reference_supply iref 0.5p
+xreference iref pomelo_bench_reference
 
 * bias with its code pins, powered up
 vpd pd 0 0

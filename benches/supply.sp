@@ -13,9 +13,7 @@ vbranch_sect2 branch_vdd_sect2 0 {vdd}
 vbranch_sect3 branch_vdd_sect3 0 {vdd}
 vbranch_pd branch_pd_drive 0 {vdd}
 rbranch_pd branch_pd_drive branch_pd 100
-vbranch_reference branch_reference_supply 0 1.8
-bbranch_reference branch_reference_supply branch_iref i = 50u*(temper + 273.15)/300.15
-cbranch_reference branch_reference_supply branch_iref 0.5p
+xbranch_reference branch_iref pomelo_bench_reference
 rbranch_inp input_common branch_inp 100
 rbranch_inn input_common branch_inn 100
 xbranch_bias branch_vdd_bias 0 branch_iref code4 code3 code2 code1 code0 branch_pd branch_nbias branch_ncas branch_pbias branch_pcas branch_nbias1 branch_pbias1 branch_ncaslow branch_pd_n pomelo_bias

@@ -12,7 +12,7 @@ vsignal signal_difference 0 dc 0 ac 1
 vpd pd_drive 0 0
 
 * extra reference current on top of the bench's 50 uA
-iextra reference_supply iref dc 0
+iextra 0 iref dc 0
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ folder=$(mktemp -d -p "$PWD" mismatch.XXXX)
 
 # run each seed as its own deck
 for seed in $(seq 1 "$samples"); do
-  sed "1a .option seed=$seed" bias_mismatch.sp | sed 's#\.\./\.\./cells#../../../cells#' > "$folder/seed$seed.sp"
+  sed "1a .option seed=$seed" bias_mismatch.sp | sed 's#\.\./\.\./cells#../../../cells#; s#\.\./include/#../../include/#' > "$folder/seed$seed.sp"
 done
 for seed in $(seq 1 "$samples"); do
   echo "running seed $seed of $samples"

@@ -2,6 +2,7 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../../cells/pomelo_bias.spice
+.include ../include/reference.inc
 .temp 27
 
 * section unit counts and the levels of x and y at tt, 27 C, code 16
@@ -12,12 +13,10 @@
 
 * supplies
 vbias vdd 0 1.8
-vrefsupply refsupply 0 1.8
 vmode selector 0 1
 
-* bench reference, PTAT 50 uA with 1 Mohm and 0.5 pF from its supply
-breference refsupply iref i = 50u*(temper + 273.15)/300.15
-creference refsupply iref 0.5p
+* bench reference, PTAT 50 uA
+xreference iref pomelo_bench_reference
 
 * code 16 and power-down low through 100 ohm
 vcode4 drive4 0 1.8

@@ -2,17 +2,16 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/pomelo_bias.spice
+.include ../include/reference.inc
 .param supply=1.8
 .temp 27
 
 * supplies
 vbias vdd 0 {supply}
 vload vddl 0 {supply}
-vrefsupply refsupply 0 1.8
 
-* bench reference, PTAT 50 uA with 1 Mohm and 0.5 pF from its supply
-breference refsupply iref i = 50u*(temper + 273.15)/300.15
-creference refsupply iref 0.5p
+* bench reference, PTAT 50 uA
+xreference iref pomelo_bench_reference
 
 * code 16 and power-down release at 200 ns, through 100 ohm
 vcode4 drive4 0 {supply}

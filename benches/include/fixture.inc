@@ -3,12 +3,10 @@
 * supply
 vsupply vdd 0 {vdd}
 
-* PTAT bench reference from its own supply
-* The source has no shunt resistor, so the pin receives exactly its PTAT
-* current at every operating point.
-vreference reference_supply 0 1.8
-breference reference_supply iref i = 50u*(temper + 273.15)/300.15
-creference reference_supply iref 0.5p
+* PTAT bench reference
+* The include path is resolved from this file's folder.
+.include reference.inc
+xreference iref pomelo_bench_reference
 
 * differential input at 0.9 V common mode through 100 ohm
 * The deck drives signal_difference with its own source (vsignal).

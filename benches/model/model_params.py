@@ -207,14 +207,15 @@ def settled_zeros(zeros_mhz, f0_mhz):
     return list(zeros_mhz)
 
 
-def fixture_reference(fixture_text):
+def fixture_reference(reference_text):
     """The bench reference's current and the temperature it is given at,
-    read from the fixture's PTAT source, the one place its law is typed."""
+    read from the bench reference's PTAT source, the one place its law is
+    typed."""
     pattern = re.compile(r"^breference\s+\S+\s+\S+\s+i\s*=\s*([0-9.]+)u\s*\*\s*"
                          r"\(\s*temper\s*\+\s*273\.15\s*\)\s*/\s*([0-9.]+)\s*$", re.M)
-    found = pattern.findall(fixture_text)
+    found = pattern.findall(reference_text)
     if len(found) != 1:
-        raise ParameterError("the fixture holds no single PTAT source breference of the form "
+        raise ParameterError("the bench reference holds no single PTAT source breference of the form "
                              "i = Nu*(temper + 273.15)/K")
     current, kelvin = found[0]
     return float(current)*1e-6, float(kelvin) - KELVIN
@@ -330,7 +331,7 @@ def main(arguments=None):
     parser.add_argument("--log", required=True, action="append")
     parser.add_argument("--tone", required=True)
     parser.add_argument("--netlist", required=True)
-    parser.add_argument("--fixture", required=True)
+    parser.add_argument("--reference", required=True)
     parser.add_argument("--corner", required=True)
     parser.add_argument("--temperature", required=True)
     parser.add_argument("--vdd", required=True)
@@ -342,7 +343,7 @@ def main(arguments=None):
         conditions = read_logs(options.log)
         with open(options.netlist) as handle:
             netlist = handle.read()
-        with open(options.fixture) as handle:
+        with open(options.reference) as handle:
             reference = fixture_reference(handle.read())
         units = {section: count_units(netlist, prefix) for section, prefix in UNIT_PREFIXES.items()}
         for section, count in units.items():

@@ -110,7 +110,7 @@ run_together fits_temperature fits_supply wake_tone || fail "a parameter run fai
 say "parameter runs took $((SECONDS - start)) s"
 python3 benches/model/model_params.py --log "$dir/fits_temperature.log" --log "$dir/fits_supply.log" \
   --log "$dir/wake_tone.log" --tone "$dir/tone_80.txt" --netlist "$SIGNOFF_NETLIST" \
-  --fixture benches/include/fixture.inc --corner "$SIGNOFF_CORNER" --temperature "$SIGNOFF_TEMP" \
+  --reference benches/include/reference.inc --corner "$SIGNOFF_CORNER" --temperature "$SIGNOFF_TEMP" \
   --vdd "$SIGNOFF_VDD" --out "$dir/model_params.txt" \
   || fail "the parameter file could not be written"
 

@@ -123,9 +123,9 @@ def test_log():
 
 
 def test_reference():
-    with open(os.path.join(ROOT, "benches", "include", "fixture.inc")) as handle:
+    with open(os.path.join(ROOT, "benches", "include", "reference.inc")) as handle:
         current, temperature = model_params.fixture_reference(handle.read())
-    check("reference: the fixture's PTAT source read", abs(current - 50e-6) < 1e-12 and abs(temperature - 27) < 1e-9,
+    check("reference: the bench reference's PTAT source read", abs(current - 50e-6) < 1e-12 and abs(temperature - 27) < 1e-9,
           f"{current} A at {temperature} C")
     fixed = "breference reference_supply iref i = 50u\n"
     refused("reference: a source that is not PTAT", lambda: model_params.fixture_reference(fixed),
@@ -160,7 +160,7 @@ def test_writer():
         out = os.path.join(folder, "model_params.txt")
         write_tone(tone, ["time", "tone_input", "tone_mid1", "tone_mid2", "tone_output"])
         common = ["--tone", tone, "--netlist", case("params_netlist_units.spice"),
-                  "--fixture", os.path.join(ROOT, "benches", "include", "fixture.inc"), "--corner", "ss",
+                  "--reference", os.path.join(ROOT, "benches", "include", "reference.inc"), "--corner", "ss",
                   "--temperature", "-40", "--out", out, "--vdd", "1.71"]
         status = model_params.main(["--log", case("params_log_known.txt")] + common)
         check("writer: known log written", status == 0)
