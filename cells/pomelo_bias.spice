@@ -183,9 +183,10 @@ xclampcascode cascode pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 
 * ncaslow level, 32 PTAT units
 * It holds the drains of nbias1's diode and fold sinks and of section 2's
-* sinks under their cascodes at one level, about 0.08 to 0.12 V, so every
+* sinks under their cascodes at one level, 0.08 to 0.13 V, so every
 * copy of the line sees its diode's Vds at every temperature and supply.
-* It drives about 70 wide cascode gates, so it has 40 uA and a rail of its own.
+* It drives about 1.3 mm of cascode gate, so it has 33 uA at 27 C and a
+* rail of its own.
 xncaslowsource16 ncaslowsum ptatp railncaslow vdd pomelo_bias_pfet16 width=4 length=2
 xncaslowsource16b ncaslowsum ptatp railncaslow vdd pomelo_bias_pfet16 width=4 length=2
 xncaslowcascode ncaslow cascode ncaslowsum vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ holds the sources against vdd
@@ -212,7 +213,7 @@ xnbiassharecascode mixnbias ncas sharesnbias vss sky130_fd_pr__nfet_01v8 w=4 l=0
 * The mix diode sits under a cascode on the bank's own cascode level, so
 * the diode and the bank units keep the same Vsd as vdd moves.
 xnbiasmix2 mixdrainnbias mixnbias railnbias vdd pomelo_bias_pfet2 width=4 length=2
-xnbiasmixtrim mixdrainnbias mixnbias railnbias vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trims the line so that the corners trim to codes 6 to 26
+xnbiasmixtrim mixdrainnbias mixnbias railnbias vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trims the line so that the corners trim to codes 7 to 27
 xnbiasmixcascode mixnbias cascode mixdrainnbias vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ bank cascode density at code 16
 xkicknbias mixnbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the mirror fully on
 
@@ -224,7 +225,7 @@ xnbiascode1 sumnbias mixnbias railnbias code1_n vdd pomelo_bias_dac2
 xnbiascode2 sumnbias mixnbias railnbias code2_n vdd pomelo_bias_dac4
 xnbiascode3 sumnbias mixnbias railnbias code3_n vdd pomelo_bias_dac8
 xnbiascode4 sumnbias mixnbias railnbias code4_n vdd pomelo_bias_dac16
-xnbiasbankcascode nbias cascode sumnbias vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 $ wide, leaves the bank 0.35 V at three times the old line current
+xnbiasbankcascode nbias cascode sumnbias vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 $ wide, leaves the bank 0.28 to 0.45 V over the corners
 
 * nbias line diode, 6 long units
 * The diode and the fold sinks copy no section device, so they run at 4/1
@@ -285,7 +286,7 @@ xnbias1code1 sumnbias1 mixnbias1 railnbias1 code1_n vdd pomelo_bias_dac2
 xnbias1code2 sumnbias1 mixnbias1 railnbias1 code2_n vdd pomelo_bias_dac4
 xnbias1code3 sumnbias1 mixnbias1 railnbias1 code3_n vdd pomelo_bias_dac8
 xnbias1code4 sumnbias1 mixnbias1 railnbias1 code4_n vdd pomelo_bias_dac16
-xnbias1bankcascode nbias1 cascode sumnbias1 vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56 $ wide, leaves the bank 0.35 V
+xnbias1bankcascode nbias1 cascode sumnbias1 vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56 $ wide, leaves the bank 0.28 to 0.45 V over the corners
 
 * nbias1 line diode, 8 section units
 * The unit is the 16/0.5 sink unit of sections 1 and 2, and its cascode sits
@@ -304,7 +305,8 @@ xclampnbias1 nbias1 pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 
 * pbias1 folded from nbias1, 8 sink units into 8 source units
 * A short cascode drops about 0.25 V less than section 3's, so the diode's
-* drain sits near the output levels of sections 1 and 2.
+* drain sits 0.07 V below section 1's output and 0.21 V below section 2's at
+* tt; one fold serves both, so section 2's IBP moves with vdd - y.
 xpbias1fold pbias1 nbias1 ncaslow pcas pd vdd vss pomelo_bias_fold4 cascode_width=20 cascode_length=0.15 sink_width=16 sink_cascode_width=16 source_width=20
 xpbias1fold4 pbias1 nbias1 ncaslow pcas pd vdd vss pomelo_bias_fold4 cascode_width=20 cascode_length=0.15 sink_width=16 sink_cascode_width=16 source_width=20
 xpbias1trim pbias1 nbias1 ncaslow vss pomelo_bias_sink width=8 cascode_width=8 $ half a unit, holds IBP/IBN where the sections were tuned

@@ -8,8 +8,8 @@ xfollower top in x x sky130_fd_pr__nfet_01v8 w=20 l=0.2 nf=2 ad=5.8 as=5.8 pd=41
 * The sink is cascoded on ncaslow, as its line's diode is, so its drain sits
 * at the diode's Vds however x moves with temperature, supply and process, and
 * IBN keeps its ratio to IBP.
-xsink sinkmiddle nbias vss vss sky130_fd_pr__nfet_01v8 w=528 l=0.5 nf=33 ad=153.12 as=153.12 pd=1075.14 ps=1075.14 $ 33 units of 16/0.5, IBN 0.77 mA; 12 units left for M1
-xsinkcascode x ncaslow sinkmiddle vss sky130_fd_pr__nfet_01v8 w=528 l=0.5 nf=33 ad=153.12 as=153.12 pd=1075.14 ps=1075.14 $ low density, needs under 0.12 V at 85 C
+xsink sinkmiddle nbias vss vss sky130_fd_pr__nfet_01v8 w=528 l=0.5 nf=33 ad=153.12 as=153.12 pd=1075.14 ps=1075.14 $ 33 units of 16/0.5, IBN 0.76 mA against IBP 0.51 mA at tt, so M1 carries 0.25 mA
+xsinkcascode x ncaslow sinkmiddle vss sky130_fd_pr__nfet_01v8 w=528 l=0.5 nf=33 ad=153.12 as=153.12 pd=1075.14 ps=1075.14 $ low density; the sink under it sits 6 to 32 mV above its Vdsat, as its line's diode does
 
 * cross-coupled feedback
 * M2 runs at l=0.2 because at l=0.15 its gds is a third of gm1, carries
@@ -20,7 +20,7 @@ xfeedback x cross y y sky130_fd_pr__pfet_01v8 w=320 l=0.2 nf=32 ad=92.8 as=92.8 
 
 * output source
 * The source has no cascode. A cascode on pcas needs about 0.35 V above y,
-* and y sits near 1.47 V at ss, 1.71 V and -40 C, where the cascode fell into
+* and y sits near 1.50 V at ss, 1.71 V and -40 C, where the cascode fell into
 * triode. The plain source needs only its Vdsat and the swing, and IBP moves
 * with vdd - y instead.
 xswitch middle pd vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.15 nf=21 ad=121.8 as=121.8 pd=852.18 ps=852.18 $ 21 unit headers

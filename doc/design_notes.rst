@@ -2447,7 +2447,7 @@ ripple 2.35 dB over mismatch      sections 1 and 2 moved to nbias1 as one  eight
                                   line from a one-unit diode               (1.42 dB at most)
 HD3 -21.3 dBc at ss               M2 of section 1 at 120/0.18 and the      M2 back to 30/0.15 (-30.5 dBc)
                                   follower at 80 um both at high gm/I
-wake 142 ns at ss                 ncaslow from 10 uA on the ncas rail,     40 uA on a rail of its own, 4/1 units
+wake 142 ns at ss                 ncaslow from 10 uA on the ncas rail,     33 uA on a rail of its own, 4/1 units
                                   nbias diode of slow 4/2 units            (128 ns)
 model fit of section 2 2.07 % at  section 2's smaller capacitors (2.2 and  33 sink and 21 source units, C1 2.5 and
 ff, -40 C, code 28                3.2 pF) let section 3's input load show  C2 3.5 pF (1.97 %); a 0.15 um sink

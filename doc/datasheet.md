@@ -133,7 +133,8 @@ linear grid of 0.5 MHz steps that ends at 264 MHz.
 
 The peak to 264 MHz is read from the ac bench's response of the same run
 and lies outside the ripple row. It reaches 2.18 dB at ff, -40 C and
-1.71 V, where section 1 runs 5 % fast against section 3.
+1.71 V, where section 3 sits 2.7 % below its planned f0 and sections 1
+and 2 run 4.9 and 3.4 % fast against it.
 
 Each section fitted inside the trimmed filter (ac bench, same run):
 
@@ -266,8 +267,8 @@ fail.
 | item | best figure | reason |
 |---|---|---|
 | HD3, 400 mVpp at 80 MHz | -29.9 dBc at tt, -30.5 dBc at ss, -35.1 dBc at ff | Section 1's own third harmonic sets the row at tt and ss (-34.8 and -31.4 dBc of the output). The devices that track over process run at a higher gm/I, and the filter loses less gain, so the later sections see a larger signal. The cells before this bias plan read -34.9 dBc at tt but missed the ripple at the crossings. |
-| passband gain | -3.82 dB at 10 MHz at tt | Section 1's M2 loses gain (-2.99 dB of it). A longer M2 gave back about 1 dB and took HD3 to -21.3 dBc at ss. |
-| edge of the passband | a 2.18 dB peak at ff, -40 C, 1.71 V | Section 1 runs 5 % fast against section 3 there. |
+| passband gain | -3.82 dB at 10 MHz at tt | Section 1's M2 loses gain (-2.99 dB of it). A 120/0.18 M2 with a higher gm/gds took HD3 to -21.3 dBc at ss. |
+| edge of the passband | a 2.18 dB peak at ff, -40 C, 1.71 V | Section 3 sits 2.7 % below its planned f0 there, while sections 1 and 2 run 4.9 and 3.4 % fast against it. |
 | input noise (stretch) | 1112 uV rms at tt, integrated to 264 MHz (`signoff sim` noise at tt on the cells of 0a475ae) | The sinks keep their current while gm1 is set by the capacitors, so their input-referred noise is high. Section 2's sink gives 30.0 % of the noise power and section 3's follower 24.0 %. |
 | model HD3 at 250 MHz (stretch) | passes on the model only | The model's cubic, fitted at 80 MHz and referred to each section's input, cannot show the distortion born inside section 3 at its resonance, where the transistors read -40.0 dBc at tt (hd3_250 design bench on the cells of 0a475ae). |
 | relative tracking of the sections | f2/f1 0.981 to 1.005 and f3/f1 0.899 to 1.022 over codes 3 to 28 and -40 to 85 C (tracking bench at tt on the cells of 0a475ae, section 3 from its schematic) | Section 3's line moves its f0 more per code than the shared line of sections 1 and 2 (x1.57 against x1.41 from code 3 to 28). At a held code the ratios stay within 0.972 to 1.005. |
