@@ -7,7 +7,7 @@
 * its header is a stacked pair of off devices to keep the leakage down.
 xheaderupper stack pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drop near 5 mV at 0.2 mA, follower drain has 1.4 V to spare
 xheader top pd stack vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second of the stacked pair
-xfollower top in x x sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ wide, in weak inversion at every corner, so gm1 follows its current alike at ss and ff and x sits high enough for the sink
+xfollower top in x x sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ wide, below threshold at every corner (gm/I 15 to 20 /V), so gm1 follows its current alike at ss and ff and x sits high enough for the sink
 xsink x nbias vss vss sky130_fd_pr__nfet_01v8 w=368 l=0.5 nf=23 ad=106.72 as=106.72 pd=749.34 ps=749.34 $ 23 units of 16/0.5, IBN 0.59 mA; the low current density keeps it saturated at x near 0.2 V
 
 * cross-coupled feedback

@@ -2340,9 +2340,10 @@ bias lines                       sections 1 and 2 share nbias1 and pbias1 (36
 ncaslow                          a new level from 32 PTAT units on its own rail
                                  holds the drains of nbias1's diode, its folds
                                  and section 2's sinks at one Vds, about 0.1 V
-section 1                        follower 80/0.15 in weak inversion at every
-                                 corner, sink units 16/0.5, source units 20/0.5,
-                                 C1 5.8 pF and C2 4.7 pF; M2 stays 30/0.15
+section 1                        follower 80/0.15 below threshold at every
+                                 corner (gm/I 15 to 20 /V), sink units 16/0.5,
+                                 source units 20/0.5, C1 5.8 pF and C2 4.7 pF;
+                                 M2 stays 30/0.15
 section 2                        sink of 33 units of 16/0.5 cascoded on ncaslow,
                                  21 source units of 20/0.5, C1 2.5 pF and
                                  C2 3.5 pF

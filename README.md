@@ -94,8 +94,8 @@ The ripple holds at every one of the eighteen conditions of each corner
 with the code held, because the sections' f0 follow one another: sections 1
 and 2 share a line pair whose code moves them less than section 3, whose C1
 is largely its M2 gate and does not follow the MIM corner; section 1's
-follower runs in weak inversion at every corner and its sink out of
-triode; section 2's sink is cascoded at its line diode's Vds. HD3 misses at
+follower runs below threshold at every corner (gm/I 15 to 20 /V) and its
+sink out of triode; section 2's sink is cascoded at its line diode's Vds. HD3 misses at
 every corner, by more than before this change: the tracking devices run at
 a higher gm/I and the filter loses less gain, so sections 2 and 3 see a
 larger signal. Section 1 now sets the row at tt and ss (its share at the

@@ -32,7 +32,7 @@ inverting stage closes a negative loop around its follower, so its Q is
 sqrt(gm2 C2 / gm1 C1) with no positive feedback. Sections 1 and 2 share one
 bias line pair and section 3 has its own, because section 3's C1 is largely
 its M2 gate and does not follow the MIM corner, so its line must move
-differently with the code. Section 1's follower runs in weak inversion at
+differently with the code. Section 1's follower runs below threshold at
 every corner, and section 2's sink is cascoded on the ncaslow level, which
 holds it at the Vds of its line's diode. Each p line is folded from its own
 n line through copies of the section units, so the current of the folded
